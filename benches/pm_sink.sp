@@ -1,0 +1,127 @@
+pacslew pm_sink bench
+*------------------------------------------------------------------------------
+* pm_sink.sp   phase margin of the sink loop into 1 nF
+*------------------------------------------------------------------------------
+
+.param v90 = {vadd + 0.9*(vgh - vadd)}
+.param v10 = {vadd + 0.1*(vgh - vadd)}
+
+*------------------------------------------------------------------------------
+* supplies
+*------------------------------------------------------------------------------
+vvin   vin_s   0       {vdd}
+rvin   vin_s   vin     0.5
+cvin   vin     0       1u
+vvadd  vadd_s  0       {vadd}
+rvadd  vadd_s  vadd    0.5
+cvadd  vadd    0       1u
+vvgh   vgh_s   0       {vgh}
+rvgh   vgh_s   vgh     0.5
+cvgh   vgh     0       1u
+
+*------------------------------------------------------------------------------
+* bias
+*------------------------------------------------------------------------------
+* V' with the n+ diffusion tilt, and one IB sink per instance as in pac_bgr
+bvt    vt      0       v = 0.6*(1 + 1.422e-3*(temper - 27))
+iib    vin     ibd     2u
+xmib   ibd     ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=8  l=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmiba  ib_a    ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmibb  ib_b    ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmibc  ib_c    ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmibi  ib_i    ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+*------------------------------------------------------------------------------
+* logic inputs
+*------------------------------------------------------------------------------
+raen   vin     amp_en  1k
+rsnk   vin     sink    1k
+rsnkl  0       sinkl   1k
+raeni  0       aen_i   1k
+
+*------------------------------------------------------------------------------
+* loops, each broken at the amplifier input
+*------------------------------------------------------------------------------
+* DC closes through the inductor, the test signal enters through the capacitor.
+vinj   inj     0       dc 0 ac 1
+
+* sink on, VGHM at the 90% point
+vgha   vgha_s  0       {v90}
+lgha   vgha_s  vghm_a  1e6
+cla    vghm_a  0       1n
+xa     vin 0 vghm_a vadd vt ib_a amp_en sink done_a fba_amp fba_rs 0 pac_sink_core
+lbra   fba_rs  fba_amp 1e6
+cbra   inj     fba_amp 1
+
+* sink on, VGHM at the 10% point
+vghb   vghb_s  0       {v10}
+lghb   vghb_s  vghm_b  1e6
+clb    vghm_b  0       1n
+xb     vin 0 vghm_b vadd vt ib_b amp_en sink done_b fbb_amp fbb_rs 0 pac_sink_core
+lbrb   fbb_rs  fbb_amp 1e6
+cbrb   inj     fbb_amp 1
+
+* sink off, current in the dummy cascode
+vghc   vghc_s  0       {v90}
+lghc   vghc_s  vghm_c  1e6
+clc    vghm_c  0       1n
+xc     vin 0 vghm_c vadd vt ib_c amp_en sinkl done_c fbc_amp fbc_rs 0 pac_sink_core
+lbrc   fbc_rs  fbc_amp 1e6
+cbrc   inj     fbc_amp 1
+
+* DONE loads
+xmlan  donel_a done_a  0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmlap  donel_a done_a  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmlbn  donel_b done_b  0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmlbp  donel_b done_b  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmlcn  donel_c done_c  0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmlcp  donel_c done_c  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* whole block, idle
+rghi   vgh     vghm_i  1k
+xidle  vin 0 vghm_i vadd vt ib_i aen_i sinkl done_i pac_sink
+
+.ac dec 40 1 10g
+
+.control
+run
+
+*------------------------------------------------------------------------------
+* measurement
+*------------------------------------------------------------------------------
+let ta = -v(fba_rs)/v(fba_amp)
+let tb = -v(fbb_rs)/v(fbb_amp)
+let tc = -v(fbc_rs)/v(fbc_amp)
+let maga = db(ta)
+let magb = db(tb)
+let magc = db(tc)
+let pha = 180/pi*cph(ta)
+let phb = 180/pi*cph(tb)
+let phc = 180/pi*cph(tc)
+meas ac fua when maga=0 fall=1
+meas ac fub when magb=0 fall=1
+meas ac fuc when magc=0 fall=1
+meas ac pua find pha at=fua
+meas ac pub find phb at=fub
+meas ac puc find phc at=fuc
+meas ac dca find maga at=10
+meas ac ph0 find pha at=10
+let pm90 = 180 + pua
+let pm10 = 180 + pub
+let pmdummy = 180 + puc
+let pm = pm90
+if pm10 < pm
+  let pm = pm10
+end
+if pmdummy < pm
+  let pm = pmdummy
+end
+let ugf_mhz = fua/1e6
+echo "pm_90_deg = $&pm90"
+echo "pm_10_deg = $&pm10"
+echo "pm_dummy_deg = $&pmdummy"
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_gain_db = $&dca"
+echo "pm_deg = $&pm"
+.endc
+.end
