@@ -24,6 +24,7 @@ foreach path [lsort [glob [file join $root spice *.spice]]] {
     close $handle
     set current {}
     foreach line $lines {
+        regsub {\s\$.*$} $line {} line
         set line [string tolower [string trim $line]]
         if {$line eq "" || [string index $line 0] eq "*"} continue
         if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {

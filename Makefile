@@ -1,0 +1,38 @@
+#------------------------------------------------------------------------------
+# Makefile   pacslew benches, tests and sign-off
+#------------------------------------------------------------------------------
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS  := $(wildcard signoff/*.limits.toml)
+RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
+
+.PHONY: all function test meas-test stress-check signoff clean
+
+# whole circuit at the typical corner
+all: function
+
+function:
+	$(SIGNOFF) sim signoff/pacslew.toml function --corner tt
+
+test: meas-test stress-check signoff
+
+meas-test:
+	tclsh tests/run_meas.tcl
+
+# the generated stress lines must match the netlists
+stress-check:
+	@mkdir -p build
+	tclsh benches/meas/stress_gen.tcl > build/stress.ctl.new
+	cmp build/stress.ctl.new benches/meas/stress.ctl
+
+signoff:
+	@mkdir -p build
+	@status=0; for config in $(RUNS); do \
+	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
