@@ -41,7 +41,7 @@ while k < length(fall_from)
   let fn_after = time ge fall_from[k]
   let fn_t90 = vecmin(time + (1 - (fn_after and (v(vghm) lt fn_v90))))
   let fn_t10 = vecmin(time + (1 - (fn_after and (v(vghm) lt fn_v10))))
-  if fn_t10 ge 1
+  if (fn_t10 ge 1) or (fn_t10 le fn_t90)
     let fn_bad = fn_bad + 1
     let fn_when = fall_from[k]*1e6
     echo "function: no full fall after $&fn_when us"
