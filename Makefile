@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all function test meas-test stress-check signoff clean
+.PHONY: all function test meas-test stress-check stress-ctl signoff clean
 
 # whole circuit at the typical corner
 all: function
@@ -24,6 +24,10 @@ stress-check:
 	@mkdir -p build
 	tclsh benches/meas/stress_gen.tcl > build/stress.ctl.new
 	cmp build/stress.ctl.new benches/meas/stress.ctl
+
+# rewrites the generated stress lines after a netlist change
+stress-ctl:
+	tclsh benches/meas/stress_gen.tcl > benches/meas/stress.ctl
 
 signoff:
 	@mkdir -p build
