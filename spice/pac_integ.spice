@@ -9,16 +9,16 @@
 * 2 diode units against 8 ramp units, so K1 = 4 and 1.0 uA charges C_E.
 * L = 16 puts each unit near 0.3 V overdrive at 0.125 uA, where Vt mismatch
 * costs least, and keeps the ratio within 1% as the ramp moves Vds by 0.6 V.
-xmd1  iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmd2  iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmk1  mirror iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmk2  mirror iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmk3  mirror iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmk4  mirror iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmk5  mirror iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmk6  mirror iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmk7  mirror iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmk8  mirror iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmd1    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmd2    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmk1    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmk2    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmk3    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmk4    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmk5    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmk6    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmk7    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmk8    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 *------------------------------------------------------------------------------
 * steering and reset
@@ -26,51 +26,70 @@ xmk8  mirror iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=16  ad=0.58  
 * The mirror never turns off. During reset its current is dumped to GND at
 * about the ramp's own drain voltage, so the first microsecond of a ramp
 * carries no settling error.
-xirun   runb   run    vin  gnd  pac_integ_inv
-xmrun   mirror run    ramp gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmdump  mirror runb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xirun   runb    run     vin     gnd     pac_integ_inv
+xmrun   mirror  run     ramp    gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmdump  mirror  runb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 * reset switch empties C_E to 10 mV in well under the shortest line time
-xmrst   ramp   runb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmrst   ramp    runb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* C_E, one MIM block about 40 um a side
-xce     ramp   gnd    sky130_fd_pr__cap_mim_m3_1  w=40  l=40
+* C_E, one MIM block, sized with the comparator's input on the ramp
+xce     ramp    gnd     sky130_fd_pr__cap_mim_m3_1  w=39.7  l=39.7
 
 *------------------------------------------------------------------------------
 * comparator, ramp against VREF
 *------------------------------------------------------------------------------
-xicmp   cmpb   cmp_en vin  gnd  pac_integ_inv
+xicmp   cmpb    cmp_en  vin     gnd     pac_integ_inv
 
-* bias, about 4 uA each for tail and second stage, only with cmp_en
-* The comparator runs only during the delay, so its current is spent on speed.
-xmbt    tailm  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=16   l=4    ad=4.64  as=4.64  pd=32.6  ps=32.6
-xmst    tail   cmpb   tailm vin sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmb2    s2m    iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=16   l=4    ad=4.64  as=4.64  pd=32.6  ps=32.6
-xms2    out2   cmpb   s2m  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* tail, about 11 uA at tt
+* It is switched at its source and kept short, so that little channel charge
+* reaches IREF1 when the comparator turns on.
+xmts    tailm   cmpb    vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmtail  tail    iref1   tailm   vin     sky130_fd_pr__pfet_g5v0d10v5  w=3    l=0.5  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
-* input pair, 64 um2 each for 1 mV of offset sigma
-xma     loada  ramp   tail tail sky130_fd_pr__pfet_g5v0d10v5  w=16   l=4    ad=4.64  as=4.64  pd=32.6  ps=32.6
-xmb     stage1 vref   tail tail sky130_fd_pr__pfet_g5v0d10v5  w=16   l=4    ad=4.64  as=4.64  pd=32.6  ps=32.6
-xmla    loada  loada  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmlb    stage1 loada  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* input pair, 200 um2 each for 1.2 mV of offset sigma
+* Bodies sit on VIN, not on the tail. A body on the tail moves with it when the
+* comparator turns on, and its charge kicks C_E and VREF.
+xmina   pa      ramp    tail    vin     sky130_fd_pr__pfet_g5v0d10v5  w=100  l=2    ad=29    as=29    pd=200.6 ps=200.6
+xminb   pb      vref    tail    vin     sky130_fd_pr__pfet_g5v0d10v5  w=100  l=2    ad=29    as=29    pd=200.6 ps=200.6
 
-* second stage, twice the load's W/L for twice its share of current,
-* small so that stage1 carries little capacitance
-xm2n    out2   stage1 gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+* cascodes with gates on GND, each in its own well on its source
+* They keep the pair's drain capacitance off the output node.
+xmca    na      gnd     pa      pa      sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmcb    out1    gnd     pb      pb      sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* disabled state reads ramp below VREF, so enabling cannot glitch TRIP
-xmoff1  stage1 cmpb   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmoff2  out2   cmp_en vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* load mirror, long for matching
+xmla    na      na      gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=3    l=8    ad=0.87  as=0.87  pd=6.58  ps=6.58
+xmlb    out1    na      gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=3    l=8    ad=0.87  as=0.87  pd=6.58  ps=6.58
 
-* output buffer, odd count for TRIP high above VREF
-xib1    out3   out2   vin  gnd  pac_integ_inv
-xib2    out4   out3   vin  gnd  pac_integ_inv
-xib3    trip   out4   vin  gnd  pac_integ_inv
+* second stage
+xm2s    out2m   cmpb    vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm2p    out2    iref1   out2m   vin     sky130_fd_pr__pfet_g5v0d10v5  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm2n    out2    out1    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* start-up hold
+* OUT1 stays on GND for about 300 ns after CMP_EN. Until the load mirror's
+* gate has charged, the pair's first current reaches OUT1 unopposed and
+* can pulse TRIP. The hold is timed by a long switch into a MIM, not by a
+* current source on IREF1, because every gate on IREF1 that turns on kicks
+* the K1 mirror.
+xmhs    hold    cmpb    vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmhr    hold    cmpb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xchold  hold    gnd     sky130_fd_pr__cap_mim_m3_1  w=12  l=12
+xihold  holdb   hold    vin     gnd     pac_integ_inv
+
+* disabled state reads ramp below VREF
+xmoffa  na      cmpb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmoff1  out1    holdb   gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmoff2  out2    cmp_en  vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* output
+xiout   trip    out2    vin     gnd     pac_integ_inv
 .ends pac_integ
 
 *------------------------------------------------------------------------------
 * pac_integ_inv   small inverter on VIN
 *------------------------------------------------------------------------------
 .subckt pac_integ_inv out in vin gnd
-xmp  out  in  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmn  out  in  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmp     out     in      vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmn     out     in      gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 .ends pac_integ_inv
