@@ -1539,123 +1539,123 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xinteg.xicmp.xmn
 end
-* xdut.xinteg.xmbt
-let st_gs = abs(v(xdut.iref1) - v(vin))
-let st_gd = abs(v(xdut.iref1) - v(xdut.xinteg.tailm))
+* xdut.xinteg.xmts
+let st_gs = abs(v(xdut.xinteg.cmpb) - v(vin))
+let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.tailm))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xmbt
+  set st_vg_dev = xdut.xinteg.xmts
 end
 let st_x = vecmax(abs(v(xdut.xinteg.tailm) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xmbt
+  set st_vds_dev = xdut.xinteg.xmts
 end
 let st_x = vecmax(abs(v(vin) - v(vin)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xmbt
+  set st_vbs_dev = xdut.xinteg.xmts
 end
-* xdut.xinteg.xmst
-let st_gs = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.tailm))
-let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.tail))
+* xdut.xinteg.xmtail
+let st_gs = abs(v(xdut.iref1) - v(xdut.xinteg.tailm))
+let st_gd = abs(v(xdut.iref1) - v(xdut.xinteg.tail))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xmst
+  set st_vg_dev = xdut.xinteg.xmtail
 end
 let st_x = vecmax(abs(v(xdut.xinteg.tail) - v(xdut.xinteg.tailm)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xmst
+  set st_vds_dev = xdut.xinteg.xmtail
 end
 let st_x = vecmax(abs(v(vin) - v(xdut.xinteg.tailm)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xmst
+  set st_vbs_dev = xdut.xinteg.xmtail
 end
-* xdut.xinteg.xmb2
-let st_gs = abs(v(xdut.iref1) - v(vin))
-let st_gd = abs(v(xdut.iref1) - v(xdut.xinteg.s2m))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xmb2
-end
-let st_x = vecmax(abs(v(xdut.xinteg.s2m) - v(vin)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xmb2
-end
-let st_x = vecmax(abs(v(vin) - v(vin)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xmb2
-end
-* xdut.xinteg.xms2
-let st_gs = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.s2m))
-let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.out2))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xms2
-end
-let st_x = vecmax(abs(v(xdut.xinteg.out2) - v(xdut.xinteg.s2m)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xms2
-end
-let st_x = vecmax(abs(v(vin) - v(xdut.xinteg.s2m)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xms2
-end
-* xdut.xinteg.xma
+* xdut.xinteg.xmina
 let st_gs = abs(v(xdut.xinteg.ramp) - v(xdut.xinteg.tail))
-let st_gd = abs(v(xdut.xinteg.ramp) - v(xdut.xinteg.loada))
+let st_gd = abs(v(xdut.xinteg.ramp) - v(xdut.xinteg.pa))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xma
+  set st_vg_dev = xdut.xinteg.xmina
 end
-let st_x = vecmax(abs(v(xdut.xinteg.loada) - v(xdut.xinteg.tail)))
+let st_x = vecmax(abs(v(xdut.xinteg.pa) - v(xdut.xinteg.tail)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xma
+  set st_vds_dev = xdut.xinteg.xmina
 end
-let st_x = vecmax(abs(v(xdut.xinteg.tail) - v(xdut.xinteg.tail)))
+let st_x = vecmax(abs(v(vin) - v(xdut.xinteg.tail)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xma
+  set st_vbs_dev = xdut.xinteg.xmina
 end
-* xdut.xinteg.xmb
+* xdut.xinteg.xminb
 let st_gs = abs(v(xdut.vref) - v(xdut.xinteg.tail))
-let st_gd = abs(v(xdut.vref) - v(xdut.xinteg.stage1))
+let st_gd = abs(v(xdut.vref) - v(xdut.xinteg.pb))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xmb
+  set st_vg_dev = xdut.xinteg.xminb
 end
-let st_x = vecmax(abs(v(xdut.xinteg.stage1) - v(xdut.xinteg.tail)))
+let st_x = vecmax(abs(v(xdut.xinteg.pb) - v(xdut.xinteg.tail)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xmb
+  set st_vds_dev = xdut.xinteg.xminb
 end
-let st_x = vecmax(abs(v(xdut.xinteg.tail) - v(xdut.xinteg.tail)))
+let st_x = vecmax(abs(v(vin) - v(xdut.xinteg.tail)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xmb
+  set st_vbs_dev = xdut.xinteg.xminb
+end
+* xdut.xinteg.xmca
+let st_gs = abs(0 - v(xdut.xinteg.pa))
+let st_gd = abs(0 - v(xdut.xinteg.na))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmca
+end
+let st_x = vecmax(abs(v(xdut.xinteg.na) - v(xdut.xinteg.pa)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmca
+end
+let st_x = vecmax(abs(v(xdut.xinteg.pa) - v(xdut.xinteg.pa)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmca
+end
+* xdut.xinteg.xmcb
+let st_gs = abs(0 - v(xdut.xinteg.pb))
+let st_gd = abs(0 - v(xdut.xinteg.out1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmcb
+end
+let st_x = vecmax(abs(v(xdut.xinteg.out1) - v(xdut.xinteg.pb)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmcb
+end
+let st_x = vecmax(abs(v(xdut.xinteg.pb) - v(xdut.xinteg.pb)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmcb
 end
 * xdut.xinteg.xmla
-let st_gs = abs(v(xdut.xinteg.loada) - 0)
-let st_gd = abs(v(xdut.xinteg.loada) - v(xdut.xinteg.loada))
+let st_gs = abs(v(xdut.xinteg.na) - 0)
+let st_gd = abs(v(xdut.xinteg.na) - v(xdut.xinteg.na))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xinteg.xmla
 end
-let st_x = vecmax(abs(v(xdut.xinteg.loada) - 0))
+let st_x = vecmax(abs(v(xdut.xinteg.na) - 0))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xinteg.xmla
@@ -1666,14 +1666,14 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xinteg.xmla
 end
 * xdut.xinteg.xmlb
-let st_gs = abs(v(xdut.xinteg.loada) - 0)
-let st_gd = abs(v(xdut.xinteg.loada) - v(xdut.xinteg.stage1))
+let st_gs = abs(v(xdut.xinteg.na) - 0)
+let st_gd = abs(v(xdut.xinteg.na) - v(xdut.xinteg.out1))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xinteg.xmlb
 end
-let st_x = vecmax(abs(v(xdut.xinteg.stage1) - 0))
+let st_x = vecmax(abs(v(xdut.xinteg.out1) - 0))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xinteg.xmlb
@@ -1683,9 +1683,45 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xinteg.xmlb
 end
+* xdut.xinteg.xm2s
+let st_gs = abs(v(xdut.xinteg.cmpb) - v(vin))
+let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.out2m))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xm2s
+end
+let st_x = vecmax(abs(v(xdut.xinteg.out2m) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xm2s
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xm2s
+end
+* xdut.xinteg.xm2p
+let st_gs = abs(v(xdut.iref1) - v(xdut.xinteg.out2m))
+let st_gd = abs(v(xdut.iref1) - v(xdut.xinteg.out2))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xm2p
+end
+let st_x = vecmax(abs(v(xdut.xinteg.out2) - v(xdut.xinteg.out2m)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xm2p
+end
+let st_x = vecmax(abs(v(vin) - v(xdut.xinteg.out2m)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xm2p
+end
 * xdut.xinteg.xm2n
-let st_gs = abs(v(xdut.xinteg.stage1) - 0)
-let st_gd = abs(v(xdut.xinteg.stage1) - v(xdut.xinteg.out2))
+let st_gs = abs(v(xdut.xinteg.out1) - 0)
+let st_gd = abs(v(xdut.xinteg.out1) - v(xdut.xinteg.out2))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
@@ -1701,15 +1737,105 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xinteg.xm2n
 end
-* xdut.xinteg.xmoff1
+* xdut.xinteg.xmhs
+let st_gs = abs(v(xdut.xinteg.cmpb) - v(vin))
+let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.hold))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmhs
+end
+let st_x = vecmax(abs(v(xdut.xinteg.hold) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmhs
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmhs
+end
+* xdut.xinteg.xmhr
 let st_gs = abs(v(xdut.xinteg.cmpb) - 0)
-let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.stage1))
+let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.hold))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmhr
+end
+let st_x = vecmax(abs(v(xdut.xinteg.hold) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmhr
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmhr
+end
+* xdut.xinteg.xihold.xmp
+let st_gs = abs(v(xdut.xinteg.hold) - v(vin))
+let st_gd = abs(v(xdut.xinteg.hold) - v(xdut.xinteg.holdb))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xihold.xmp
+end
+let st_x = vecmax(abs(v(xdut.xinteg.holdb) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xihold.xmp
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xihold.xmp
+end
+* xdut.xinteg.xihold.xmn
+let st_gs = abs(v(xdut.xinteg.hold) - 0)
+let st_gd = abs(v(xdut.xinteg.hold) - v(xdut.xinteg.holdb))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xihold.xmn
+end
+let st_x = vecmax(abs(v(xdut.xinteg.holdb) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xihold.xmn
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xihold.xmn
+end
+* xdut.xinteg.xmoffa
+let st_gs = abs(v(xdut.xinteg.cmpb) - 0)
+let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.na))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmoffa
+end
+let st_x = vecmax(abs(v(xdut.xinteg.na) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmoffa
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmoffa
+end
+* xdut.xinteg.xmoff1
+let st_gs = abs(v(xdut.xinteg.holdb) - 0)
+let st_gd = abs(v(xdut.xinteg.holdb) - v(xdut.xinteg.out1))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xinteg.xmoff1
 end
-let st_x = vecmax(abs(v(xdut.xinteg.stage1) - 0))
+let st_x = vecmax(abs(v(xdut.xinteg.out1) - 0))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xinteg.xmoff1
@@ -1737,113 +1863,41 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xinteg.xmoff2
 end
-* xdut.xinteg.xib1.xmp
+* xdut.xinteg.xiout.xmp
 let st_gs = abs(v(xdut.xinteg.out2) - v(vin))
-let st_gd = abs(v(xdut.xinteg.out2) - v(xdut.xinteg.out3))
+let st_gd = abs(v(xdut.xinteg.out2) - v(xdut.trip))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xib1.xmp
-end
-let st_x = vecmax(abs(v(xdut.xinteg.out3) - v(vin)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xib1.xmp
-end
-let st_x = vecmax(abs(v(vin) - v(vin)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xib1.xmp
-end
-* xdut.xinteg.xib1.xmn
-let st_gs = abs(v(xdut.xinteg.out2) - 0)
-let st_gd = abs(v(xdut.xinteg.out2) - v(xdut.xinteg.out3))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xib1.xmn
-end
-let st_x = vecmax(abs(v(xdut.xinteg.out3) - 0))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xib1.xmn
-end
-let st_x = vecmax(abs(0 - 0))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xib1.xmn
-end
-* xdut.xinteg.xib2.xmp
-let st_gs = abs(v(xdut.xinteg.out3) - v(vin))
-let st_gd = abs(v(xdut.xinteg.out3) - v(xdut.xinteg.out4))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xib2.xmp
-end
-let st_x = vecmax(abs(v(xdut.xinteg.out4) - v(vin)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xib2.xmp
-end
-let st_x = vecmax(abs(v(vin) - v(vin)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xib2.xmp
-end
-* xdut.xinteg.xib2.xmn
-let st_gs = abs(v(xdut.xinteg.out3) - 0)
-let st_gd = abs(v(xdut.xinteg.out3) - v(xdut.xinteg.out4))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xib2.xmn
-end
-let st_x = vecmax(abs(v(xdut.xinteg.out4) - 0))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xib2.xmn
-end
-let st_x = vecmax(abs(0 - 0))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xib2.xmn
-end
-* xdut.xinteg.xib3.xmp
-let st_gs = abs(v(xdut.xinteg.out4) - v(vin))
-let st_gd = abs(v(xdut.xinteg.out4) - v(xdut.trip))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xib3.xmp
+  set st_vg_dev = xdut.xinteg.xiout.xmp
 end
 let st_x = vecmax(abs(v(xdut.trip) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xib3.xmp
+  set st_vds_dev = xdut.xinteg.xiout.xmp
 end
 let st_x = vecmax(abs(v(vin) - v(vin)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xib3.xmp
+  set st_vbs_dev = xdut.xinteg.xiout.xmp
 end
-* xdut.xinteg.xib3.xmn
-let st_gs = abs(v(xdut.xinteg.out4) - 0)
-let st_gd = abs(v(xdut.xinteg.out4) - v(xdut.trip))
+* xdut.xinteg.xiout.xmn
+let st_gs = abs(v(xdut.xinteg.out2) - 0)
+let st_gd = abs(v(xdut.xinteg.out2) - v(xdut.trip))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xinteg.xib3.xmn
+  set st_vg_dev = xdut.xinteg.xiout.xmn
 end
 let st_x = vecmax(abs(v(xdut.trip) - 0))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xinteg.xib3.xmn
+  set st_vds_dev = xdut.xinteg.xiout.xmn
 end
 let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xinteg.xib3.xmn
+  set st_vbs_dev = xdut.xinteg.xiout.xmn
 end
 * xdut.xsink.xcore.xmi1n
 let st_gs = abs(v(xdut.amp_en) - 0)
@@ -6615,7 +6669,7 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xlogic.xoa.xmn
 end
-echo "stress: 367 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
+echo "stress: 370 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
 echo "vg_max_v = $&st_vg"
 echo "vds_max_v = $&st_vds"
 echo "vbs_max_v = $&st_vbs"
