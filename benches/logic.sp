@@ -18,7 +18,9 @@ rtr     tr_s   trip   1k
 vdn     dn_s   0      pwl 0 {vdd} 3.2u {vdd} 3.21u 0 6u 0 6.01u {vdd} 7u {vdd} 7.01u 0 15u 0 15.01u {vdd}
 rdn     dn_s   done   1k
 
-xdut    vin 0 en vflk trip done rdy run cmp_en amp_en sink hold psw zero  pac_logic
+* current read at the block's pin, behind the supply's own RC
+vpin    vin    vin_dut 0
+xdut    vin_dut 0 en vflk trip done rdy run cmp_en amp_en sink hold psw zero  pac_logic
 cl1 run 0 20f
 cl2 cmp_en 0 20f
 cl3 amp_en 0 50f
@@ -42,9 +44,8 @@ let nov_hp = (tp2-th2)*1e9
 echo "nov_ps_ns = $&nov_ps"
 echo "nov_sh_ns = $&nov_sh"
 echo "nov_hp_ns = $&nov_hp"
-meas tran iq avg i(vin) from=16u to=18.9u
-let iq_na = -iq*1e9
+meas tran iq avg i(vpin) from=16u to=18.9u
+let iq_na = iq*1e9
 echo "iq_na = $&iq_na"
-wrdata logic.dat v(psw) v(sink) v(hold) v(zero) v(run) v(amp_en)
 .endc
 .end
