@@ -2889,272 +2889,1118 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xsink.xcore.xmop
 end
-* xdut.xls.xmr
-let st_gs = abs(v(xdut.xls.bias) - v(xdut.xls.level))
-let st_gd = abs(v(xdut.xls.bias) - v(xdut.xls.bias))
+* xdut.xls.xrep1
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xmr
+  set st_vg_dev = xdut.xls.xrep1
 end
-let st_x = vecmax(abs(v(xdut.xls.bias) - v(xdut.xls.level)))
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xmr
-end
-let st_x = vecmax(abs(v(xdut.xls.level) - v(xdut.xls.level)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xmr
-end
-* xdut.xls.xmc
-let st_gs = abs(v(vin) - v(xdut.ibh))
-let st_gd = abs(v(vin) - v(xdut.xls.bias))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xls.xmc
-end
-let st_x = vecmax(abs(v(xdut.xls.bias) - v(xdut.ibh)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xls.xmc
-end
-let st_x = vecmax(abs(0 - v(xdut.ibh)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xmc
-end
-* xdut.xls.xd1
-let st_gs = abs(v(xdut.xls.d1) - v(vgh))
-let st_gd = abs(v(xdut.xls.d1) - v(xdut.xls.d1))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd1
-end
-let st_x = vecmax(abs(v(xdut.xls.d1) - v(vgh)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd1
+  set st_vds_dev = xdut.xls.xrep1
 end
 let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd1
+  set st_vbs_dev = xdut.xls.xrep1
 end
-* xdut.xls.xd2
-let st_gs = abs(v(xdut.xls.d2) - v(xdut.xls.d1))
-let st_gd = abs(v(xdut.xls.d2) - v(xdut.xls.d2))
+* xdut.xls.xrep2
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd2
+  set st_vg_dev = xdut.xls.xrep2
 end
-let st_x = vecmax(abs(v(xdut.xls.d2) - v(xdut.xls.d1)))
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd2
+  set st_vds_dev = xdut.xls.xrep2
 end
-let st_x = vecmax(abs(v(xdut.xls.d1) - v(xdut.xls.d1)))
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd2
+  set st_vbs_dev = xdut.xls.xrep2
 end
-* xdut.xls.xd3
-let st_gs = abs(v(xdut.xls.d3) - v(xdut.xls.d2))
-let st_gd = abs(v(xdut.xls.d3) - v(xdut.xls.d3))
+* xdut.xls.xrep3
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd3
+  set st_vg_dev = xdut.xls.xrep3
 end
-let st_x = vecmax(abs(v(xdut.xls.d3) - v(xdut.xls.d2)))
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd3
+  set st_vds_dev = xdut.xls.xrep3
 end
-let st_x = vecmax(abs(v(xdut.xls.d2) - v(xdut.xls.d2)))
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd3
+  set st_vbs_dev = xdut.xls.xrep3
 end
-* xdut.xls.xd4
-let st_gs = abs(v(xdut.xls.d4) - v(xdut.xls.d3))
-let st_gd = abs(v(xdut.xls.d4) - v(xdut.xls.d4))
+* xdut.xls.xrep4
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd4
+  set st_vg_dev = xdut.xls.xrep4
 end
-let st_x = vecmax(abs(v(xdut.xls.d4) - v(xdut.xls.d3)))
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd4
+  set st_vds_dev = xdut.xls.xrep4
 end
-let st_x = vecmax(abs(v(xdut.xls.d3) - v(xdut.xls.d3)))
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd4
+  set st_vbs_dev = xdut.xls.xrep4
 end
-* xdut.xls.xd5
-let st_gs = abs(v(xdut.xls.d5) - v(xdut.xls.d4))
-let st_gd = abs(v(xdut.xls.d5) - v(xdut.xls.d5))
+* xdut.xls.xrep5
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd5
+  set st_vg_dev = xdut.xls.xrep5
 end
-let st_x = vecmax(abs(v(xdut.xls.d5) - v(xdut.xls.d4)))
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd5
+  set st_vds_dev = xdut.xls.xrep5
 end
-let st_x = vecmax(abs(v(xdut.xls.d4) - v(xdut.xls.d4)))
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd5
+  set st_vbs_dev = xdut.xls.xrep5
 end
-* xdut.xls.xd6
-let st_gs = abs(v(xdut.vghc) - v(xdut.xls.d5))
-let st_gd = abs(v(xdut.vghc) - v(xdut.vghc))
+* xdut.xls.xrep6
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd6
+  set st_vg_dev = xdut.xls.xrep6
 end
-let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.d5)))
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd6
+  set st_vds_dev = xdut.xls.xrep6
 end
-let st_x = vecmax(abs(v(xdut.xls.d5) - v(xdut.xls.d5)))
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd6
+  set st_vbs_dev = xdut.xls.xrep6
 end
-* xdut.xls.xd7
-let st_gs = abs(v(xdut.xls.d7) - v(xdut.vghc))
-let st_gd = abs(v(xdut.xls.d7) - v(xdut.xls.d7))
+* xdut.xls.xrep7
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd7
+  set st_vg_dev = xdut.xls.xrep7
 end
-let st_x = vecmax(abs(v(xdut.xls.d7) - v(xdut.vghc)))
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd7
+  set st_vds_dev = xdut.xls.xrep7
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xrep7
+end
+* xdut.xls.xrep8
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xrep8
+end
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xrep8
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xrep8
+end
+* xdut.xls.xrep9
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xrep9
+end
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xrep9
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xrep9
+end
+* xdut.xls.xrep10
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.xls.replica))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xrep10
+end
+let st_x = vecmax(abs(v(xdut.xls.replica) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xrep10
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xrep10
+end
+* xdut.xls.xsource
+let st_gs = abs(v(xdut.xls.replica) - v(vgh))
+let st_gd = abs(v(xdut.xls.replica) - v(xdut.vghc))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xsource
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xsource
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xsource
+end
+* xdut.xls.xfollow
+let st_gs = abs(v(xdut.ibh) - v(xdut.vghc))
+let st_gd = abs(v(xdut.ibh) - v(xdut.xls.sink))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xfollow
+end
+let st_x = vecmax(abs(v(xdut.xls.sink) - v(xdut.vghc)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xfollow
 end
 let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.vghc)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd7
+  set st_vbs_dev = xdut.xls.xfollow
 end
-* xdut.xls.xd8
-let st_gs = abs(v(xdut.xls.d8) - v(xdut.xls.d7))
-let st_gd = abs(v(xdut.xls.d8) - v(xdut.xls.d8))
+* xdut.xls.xguard
+let st_gs = abs(v(xdut.xls.third) - v(xdut.xls.sink))
+let st_gd = abs(v(xdut.xls.third) - 0)
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd8
+  set st_vg_dev = xdut.xls.xguard
 end
-let st_x = vecmax(abs(v(xdut.xls.d8) - v(xdut.xls.d7)))
+let st_x = vecmax(abs(0 - v(xdut.xls.sink)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd8
+  set st_vds_dev = xdut.xls.xguard
 end
-let st_x = vecmax(abs(v(xdut.xls.d7) - v(xdut.xls.d7)))
+let st_x = vecmax(abs(v(xdut.xls.sink) - v(xdut.xls.sink)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd8
+  set st_vbs_dev = xdut.xls.xguard
 end
-* xdut.xls.xd9
-let st_gs = abs(v(xdut.xls.d9) - v(xdut.xls.d8))
-let st_gd = abs(v(xdut.xls.d9) - v(xdut.xls.d9))
+* xdut.xls.xdiv1a
+let st_gs = abs(v(xdut.xls.upper1) - v(vgh))
+let st_gd = abs(v(xdut.xls.upper1) - v(xdut.xls.div1a))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd9
+  set st_vg_dev = xdut.xls.xdiv1a
 end
-let st_x = vecmax(abs(v(xdut.xls.d9) - v(xdut.xls.d8)))
+let st_x = vecmax(abs(v(xdut.xls.div1a) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd9
+  set st_vds_dev = xdut.xls.xdiv1a
 end
-let st_x = vecmax(abs(v(xdut.xls.d8) - v(xdut.xls.d8)))
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd9
+  set st_vbs_dev = xdut.xls.xdiv1a
 end
-* xdut.xls.xd10
-let st_gs = abs(v(xdut.xls.d10) - v(xdut.xls.d9))
-let st_gd = abs(v(xdut.xls.d10) - v(xdut.xls.d10))
+* xdut.xls.xdiv1b
+let st_gs = abs(v(xdut.xls.upper1) - v(xdut.xls.div1a))
+let st_gd = abs(v(xdut.xls.upper1) - v(xdut.xls.div1b))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd10
+  set st_vg_dev = xdut.xls.xdiv1b
 end
-let st_x = vecmax(abs(v(xdut.xls.d10) - v(xdut.xls.d9)))
+let st_x = vecmax(abs(v(xdut.xls.div1b) - v(xdut.xls.div1a)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd10
+  set st_vds_dev = xdut.xls.xdiv1b
 end
-let st_x = vecmax(abs(v(xdut.xls.d9) - v(xdut.xls.d9)))
+let st_x = vecmax(abs(v(vgh) - v(xdut.xls.div1a)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd10
+  set st_vbs_dev = xdut.xls.xdiv1b
 end
-* xdut.xls.xd11
-let st_gs = abs(v(xdut.xls.d11) - v(xdut.xls.d10))
-let st_gd = abs(v(xdut.xls.d11) - v(xdut.xls.d11))
+* xdut.xls.xdiv1c
+let st_gs = abs(v(xdut.xls.upper1) - v(xdut.xls.div1b))
+let st_gd = abs(v(xdut.xls.upper1) - v(xdut.xls.div1c))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd11
+  set st_vg_dev = xdut.xls.xdiv1c
 end
-let st_x = vecmax(abs(v(xdut.xls.d11) - v(xdut.xls.d10)))
+let st_x = vecmax(abs(v(xdut.xls.div1c) - v(xdut.xls.div1b)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd11
+  set st_vds_dev = xdut.xls.xdiv1c
 end
-let st_x = vecmax(abs(v(xdut.xls.d10) - v(xdut.xls.d10)))
+let st_x = vecmax(abs(v(vgh) - v(xdut.xls.div1b)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd11
+  set st_vbs_dev = xdut.xls.xdiv1c
 end
-* xdut.xls.xd12
-let st_gs = abs(0 - v(xdut.xls.d11))
+* xdut.xls.xdiv1d
+let st_gs = abs(v(xdut.xls.upper1) - v(xdut.xls.div1c))
+let st_gd = abs(v(xdut.xls.upper1) - v(xdut.xls.div1d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv1d
+end
+let st_x = vecmax(abs(v(xdut.xls.div1d) - v(xdut.xls.div1c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv1d
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xls.div1c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv1d
+end
+* xdut.xls.xdiv1e
+let st_gs = abs(v(xdut.xls.upper1) - v(xdut.xls.div1d))
+let st_gd = abs(v(xdut.xls.upper1) - v(xdut.xls.div1e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv1e
+end
+let st_x = vecmax(abs(v(xdut.xls.div1e) - v(xdut.xls.div1d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv1e
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xls.div1d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv1e
+end
+* xdut.xls.xdiv1f
+let st_gs = abs(v(xdut.xls.upper1) - v(xdut.xls.div1e))
+let st_gd = abs(v(xdut.xls.upper1) - v(xdut.xls.div1f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv1f
+end
+let st_x = vecmax(abs(v(xdut.xls.div1f) - v(xdut.xls.div1e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv1f
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xls.div1e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv1f
+end
+* xdut.xls.xdiv1g
+let st_gs = abs(v(xdut.xls.upper1) - v(xdut.xls.div1f))
+let st_gd = abs(v(xdut.xls.upper1) - v(xdut.xls.div1g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv1g
+end
+let st_x = vecmax(abs(v(xdut.xls.div1g) - v(xdut.xls.div1f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv1g
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xls.div1f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv1g
+end
+* xdut.xls.xdiv1h
+let st_gs = abs(v(xdut.xls.upper1) - v(xdut.xls.div1g))
+let st_gd = abs(v(xdut.xls.upper1) - v(xdut.xls.upper1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv1h
+end
+let st_x = vecmax(abs(v(xdut.xls.upper1) - v(xdut.xls.div1g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv1h
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xls.div1g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv1h
+end
+* xdut.xls.xdiv2a
+let st_gs = abs(v(xdut.xls.upper2) - v(xdut.xls.upper1))
+let st_gd = abs(v(xdut.xls.upper2) - v(xdut.xls.div2a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv2a
+end
+let st_x = vecmax(abs(v(xdut.xls.div2a) - v(xdut.xls.upper1)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv2a
+end
+let st_x = vecmax(abs(v(xdut.xls.upper1) - v(xdut.xls.upper1)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv2a
+end
+* xdut.xls.xdiv2b
+let st_gs = abs(v(xdut.xls.upper2) - v(xdut.xls.div2a))
+let st_gd = abs(v(xdut.xls.upper2) - v(xdut.xls.div2b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv2b
+end
+let st_x = vecmax(abs(v(xdut.xls.div2b) - v(xdut.xls.div2a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv2b
+end
+let st_x = vecmax(abs(v(xdut.xls.upper1) - v(xdut.xls.div2a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv2b
+end
+* xdut.xls.xdiv2c
+let st_gs = abs(v(xdut.xls.upper2) - v(xdut.xls.div2b))
+let st_gd = abs(v(xdut.xls.upper2) - v(xdut.xls.div2c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv2c
+end
+let st_x = vecmax(abs(v(xdut.xls.div2c) - v(xdut.xls.div2b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv2c
+end
+let st_x = vecmax(abs(v(xdut.xls.upper1) - v(xdut.xls.div2b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv2c
+end
+* xdut.xls.xdiv2d
+let st_gs = abs(v(xdut.xls.upper2) - v(xdut.xls.div2c))
+let st_gd = abs(v(xdut.xls.upper2) - v(xdut.xls.div2d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv2d
+end
+let st_x = vecmax(abs(v(xdut.xls.div2d) - v(xdut.xls.div2c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv2d
+end
+let st_x = vecmax(abs(v(xdut.xls.upper1) - v(xdut.xls.div2c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv2d
+end
+* xdut.xls.xdiv2e
+let st_gs = abs(v(xdut.xls.upper2) - v(xdut.xls.div2d))
+let st_gd = abs(v(xdut.xls.upper2) - v(xdut.xls.div2e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv2e
+end
+let st_x = vecmax(abs(v(xdut.xls.div2e) - v(xdut.xls.div2d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv2e
+end
+let st_x = vecmax(abs(v(xdut.xls.upper1) - v(xdut.xls.div2d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv2e
+end
+* xdut.xls.xdiv2f
+let st_gs = abs(v(xdut.xls.upper2) - v(xdut.xls.div2e))
+let st_gd = abs(v(xdut.xls.upper2) - v(xdut.xls.div2f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv2f
+end
+let st_x = vecmax(abs(v(xdut.xls.div2f) - v(xdut.xls.div2e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv2f
+end
+let st_x = vecmax(abs(v(xdut.xls.upper1) - v(xdut.xls.div2e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv2f
+end
+* xdut.xls.xdiv2g
+let st_gs = abs(v(xdut.xls.upper2) - v(xdut.xls.div2f))
+let st_gd = abs(v(xdut.xls.upper2) - v(xdut.xls.div2g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv2g
+end
+let st_x = vecmax(abs(v(xdut.xls.div2g) - v(xdut.xls.div2f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv2g
+end
+let st_x = vecmax(abs(v(xdut.xls.upper1) - v(xdut.xls.div2f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv2g
+end
+* xdut.xls.xdiv2h
+let st_gs = abs(v(xdut.xls.upper2) - v(xdut.xls.div2g))
+let st_gd = abs(v(xdut.xls.upper2) - v(xdut.xls.upper2))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv2h
+end
+let st_x = vecmax(abs(v(xdut.xls.upper2) - v(xdut.xls.div2g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv2h
+end
+let st_x = vecmax(abs(v(xdut.xls.upper1) - v(xdut.xls.div2g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv2h
+end
+* xdut.xls.xdiv3a
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.upper2))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.div3a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv3a
+end
+let st_x = vecmax(abs(v(xdut.xls.div3a) - v(xdut.xls.upper2)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv3a
+end
+let st_x = vecmax(abs(v(xdut.xls.upper2) - v(xdut.xls.upper2)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv3a
+end
+* xdut.xls.xdiv3b
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.div3a))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.div3b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv3b
+end
+let st_x = vecmax(abs(v(xdut.xls.div3b) - v(xdut.xls.div3a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv3b
+end
+let st_x = vecmax(abs(v(xdut.xls.upper2) - v(xdut.xls.div3a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv3b
+end
+* xdut.xls.xdiv3c
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.div3b))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.div3c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv3c
+end
+let st_x = vecmax(abs(v(xdut.xls.div3c) - v(xdut.xls.div3b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv3c
+end
+let st_x = vecmax(abs(v(xdut.xls.upper2) - v(xdut.xls.div3b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv3c
+end
+* xdut.xls.xdiv3d
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.div3c))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.div3d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv3d
+end
+let st_x = vecmax(abs(v(xdut.xls.div3d) - v(xdut.xls.div3c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv3d
+end
+let st_x = vecmax(abs(v(xdut.xls.upper2) - v(xdut.xls.div3c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv3d
+end
+* xdut.xls.xdiv3e
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.div3d))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.div3e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv3e
+end
+let st_x = vecmax(abs(v(xdut.xls.div3e) - v(xdut.xls.div3d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv3e
+end
+let st_x = vecmax(abs(v(xdut.xls.upper2) - v(xdut.xls.div3d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv3e
+end
+* xdut.xls.xdiv3f
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.div3e))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.div3f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv3f
+end
+let st_x = vecmax(abs(v(xdut.xls.div3f) - v(xdut.xls.div3e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv3f
+end
+let st_x = vecmax(abs(v(xdut.xls.upper2) - v(xdut.xls.div3e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv3f
+end
+* xdut.xls.xdiv3g
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.div3f))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.div3g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv3g
+end
+let st_x = vecmax(abs(v(xdut.xls.div3g) - v(xdut.xls.div3f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv3g
+end
+let st_x = vecmax(abs(v(xdut.xls.upper2) - v(xdut.xls.div3f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv3g
+end
+* xdut.xls.xdiv3h
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.div3g))
+let st_gd = abs(v(xdut.vghc) - v(xdut.vghc))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv3h
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.div3g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv3h
+end
+let st_x = vecmax(abs(v(xdut.xls.upper2) - v(xdut.xls.div3g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv3h
+end
+* xdut.xls.xdiv4a
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.vghc))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.div4a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv4a
+end
+let st_x = vecmax(abs(v(xdut.xls.div4a) - v(xdut.vghc)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv4a
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.vghc)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv4a
+end
+* xdut.xls.xdiv4b
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.div4a))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.div4b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv4b
+end
+let st_x = vecmax(abs(v(xdut.xls.div4b) - v(xdut.xls.div4a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv4b
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.div4a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv4b
+end
+* xdut.xls.xdiv4c
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.div4b))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.div4c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv4c
+end
+let st_x = vecmax(abs(v(xdut.xls.div4c) - v(xdut.xls.div4b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv4c
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.div4b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv4c
+end
+* xdut.xls.xdiv4d
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.div4c))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.div4d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv4d
+end
+let st_x = vecmax(abs(v(xdut.xls.div4d) - v(xdut.xls.div4c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv4d
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.div4c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv4d
+end
+* xdut.xls.xdiv4e
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.div4d))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.div4e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv4e
+end
+let st_x = vecmax(abs(v(xdut.xls.div4e) - v(xdut.xls.div4d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv4e
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.div4d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv4e
+end
+* xdut.xls.xdiv4f
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.div4e))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.div4f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv4f
+end
+let st_x = vecmax(abs(v(xdut.xls.div4f) - v(xdut.xls.div4e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv4f
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.div4e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv4f
+end
+* xdut.xls.xdiv4g
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.div4f))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.div4g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv4g
+end
+let st_x = vecmax(abs(v(xdut.xls.div4g) - v(xdut.xls.div4f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv4g
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.div4f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv4g
+end
+* xdut.xls.xdiv4h
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.div4g))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.rail))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv4h
+end
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.div4g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv4h
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.div4g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv4h
+end
+* xdut.xls.xdiv5a
+let st_gs = abs(v(xdut.xls.third) - v(xdut.xls.rail))
+let st_gd = abs(v(xdut.xls.third) - v(xdut.xls.div5a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv5a
+end
+let st_x = vecmax(abs(v(xdut.xls.div5a) - v(xdut.xls.rail)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv5a
+end
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.rail)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv5a
+end
+* xdut.xls.xdiv5b
+let st_gs = abs(v(xdut.xls.third) - v(xdut.xls.div5a))
+let st_gd = abs(v(xdut.xls.third) - v(xdut.xls.div5b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv5b
+end
+let st_x = vecmax(abs(v(xdut.xls.div5b) - v(xdut.xls.div5a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv5b
+end
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.div5a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv5b
+end
+* xdut.xls.xdiv5c
+let st_gs = abs(v(xdut.xls.third) - v(xdut.xls.div5b))
+let st_gd = abs(v(xdut.xls.third) - v(xdut.xls.div5c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv5c
+end
+let st_x = vecmax(abs(v(xdut.xls.div5c) - v(xdut.xls.div5b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv5c
+end
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.div5b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv5c
+end
+* xdut.xls.xdiv5d
+let st_gs = abs(v(xdut.xls.third) - v(xdut.xls.div5c))
+let st_gd = abs(v(xdut.xls.third) - v(xdut.xls.div5d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv5d
+end
+let st_x = vecmax(abs(v(xdut.xls.div5d) - v(xdut.xls.div5c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv5d
+end
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.div5c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv5d
+end
+* xdut.xls.xdiv5e
+let st_gs = abs(v(xdut.xls.third) - v(xdut.xls.div5d))
+let st_gd = abs(v(xdut.xls.third) - v(xdut.xls.div5e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv5e
+end
+let st_x = vecmax(abs(v(xdut.xls.div5e) - v(xdut.xls.div5d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv5e
+end
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.div5d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv5e
+end
+* xdut.xls.xdiv5f
+let st_gs = abs(v(xdut.xls.third) - v(xdut.xls.div5e))
+let st_gd = abs(v(xdut.xls.third) - v(xdut.xls.div5f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv5f
+end
+let st_x = vecmax(abs(v(xdut.xls.div5f) - v(xdut.xls.div5e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv5f
+end
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.div5e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv5f
+end
+* xdut.xls.xdiv5g
+let st_gs = abs(v(xdut.xls.third) - v(xdut.xls.div5f))
+let st_gd = abs(v(xdut.xls.third) - v(xdut.xls.div5g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv5g
+end
+let st_x = vecmax(abs(v(xdut.xls.div5g) - v(xdut.xls.div5f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv5g
+end
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.div5f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv5g
+end
+* xdut.xls.xdiv5h
+let st_gs = abs(v(xdut.xls.third) - v(xdut.xls.div5g))
+let st_gd = abs(v(xdut.xls.third) - v(xdut.xls.third))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv5h
+end
+let st_x = vecmax(abs(v(xdut.xls.third) - v(xdut.xls.div5g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv5h
+end
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.div5g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv5h
+end
+* xdut.xls.xdiv6a
+let st_gs = abs(0 - v(xdut.xls.third))
+let st_gd = abs(0 - v(xdut.xls.div6a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv6a
+end
+let st_x = vecmax(abs(v(xdut.xls.div6a) - v(xdut.xls.third)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv6a
+end
+let st_x = vecmax(abs(v(xdut.xls.third) - v(xdut.xls.third)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv6a
+end
+* xdut.xls.xdiv6b
+let st_gs = abs(0 - v(xdut.xls.div6a))
+let st_gd = abs(0 - v(xdut.xls.div6b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv6b
+end
+let st_x = vecmax(abs(v(xdut.xls.div6b) - v(xdut.xls.div6a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv6b
+end
+let st_x = vecmax(abs(v(xdut.xls.third) - v(xdut.xls.div6a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv6b
+end
+* xdut.xls.xdiv6c
+let st_gs = abs(0 - v(xdut.xls.div6b))
+let st_gd = abs(0 - v(xdut.xls.div6c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv6c
+end
+let st_x = vecmax(abs(v(xdut.xls.div6c) - v(xdut.xls.div6b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv6c
+end
+let st_x = vecmax(abs(v(xdut.xls.third) - v(xdut.xls.div6b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv6c
+end
+* xdut.xls.xdiv6d
+let st_gs = abs(0 - v(xdut.xls.div6c))
+let st_gd = abs(0 - v(xdut.xls.div6d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv6d
+end
+let st_x = vecmax(abs(v(xdut.xls.div6d) - v(xdut.xls.div6c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv6d
+end
+let st_x = vecmax(abs(v(xdut.xls.third) - v(xdut.xls.div6c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv6d
+end
+* xdut.xls.xdiv6e
+let st_gs = abs(0 - v(xdut.xls.div6d))
+let st_gd = abs(0 - v(xdut.xls.div6e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv6e
+end
+let st_x = vecmax(abs(v(xdut.xls.div6e) - v(xdut.xls.div6d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv6e
+end
+let st_x = vecmax(abs(v(xdut.xls.third) - v(xdut.xls.div6d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv6e
+end
+* xdut.xls.xdiv6f
+let st_gs = abs(0 - v(xdut.xls.div6e))
+let st_gd = abs(0 - v(xdut.xls.div6f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv6f
+end
+let st_x = vecmax(abs(v(xdut.xls.div6f) - v(xdut.xls.div6e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv6f
+end
+let st_x = vecmax(abs(v(xdut.xls.third) - v(xdut.xls.div6e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv6f
+end
+* xdut.xls.xdiv6g
+let st_gs = abs(0 - v(xdut.xls.div6f))
+let st_gd = abs(0 - v(xdut.xls.div6g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xdiv6g
+end
+let st_x = vecmax(abs(v(xdut.xls.div6g) - v(xdut.xls.div6f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xdiv6g
+end
+let st_x = vecmax(abs(v(xdut.xls.third) - v(xdut.xls.div6f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xdiv6g
+end
+* xdut.xls.xdiv6h
+let st_gs = abs(0 - v(xdut.xls.div6g))
 let st_gd = abs(0 - 0)
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xd12
+  set st_vg_dev = xdut.xls.xdiv6h
 end
-let st_x = vecmax(abs(0 - v(xdut.xls.d11)))
+let st_x = vecmax(abs(0 - v(xdut.xls.div6g)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xd12
+  set st_vds_dev = xdut.xls.xdiv6h
 end
-let st_x = vecmax(abs(v(xdut.xls.d11) - v(xdut.xls.d11)))
+let st_x = vecmax(abs(v(xdut.xls.third) - v(xdut.xls.div6g)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xd12
+  set st_vbs_dev = xdut.xls.xdiv6h
 end
 * xdut.xls.xinp
-let st_gs = abs(v(xdut.psw) - v(vin))
+let st_gs = abs(v(xdut.psw) - v(xdut.xls.rail))
 let st_gd = abs(v(xdut.psw) - v(xdut.xls.psw_n))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xls.xinp
 end
-let st_x = vecmax(abs(v(xdut.xls.psw_n) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xls.psw_n) - v(xdut.xls.rail)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xls.xinp
 end
-let st_x = vecmax(abs(v(vin) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xls.rail) - v(xdut.xls.rail)))
 if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xls.xinp
@@ -3177,185 +4023,383 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xls.xinn
 end
-* xdut.xls.xla
-let st_gs = abs(v(xdut.xls.latch_b) - v(vgh))
-let st_gd = abs(v(xdut.xls.latch_b) - v(xdut.xls.latch_a))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xls.xla
-end
-let st_x = vecmax(abs(v(xdut.xls.latch_a) - v(vgh)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xls.xla
-end
-let st_x = vecmax(abs(v(vgh) - v(vgh)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xla
-end
-* xdut.xls.xlb
-let st_gs = abs(v(xdut.xls.latch_a) - v(vgh))
-let st_gd = abs(v(xdut.xls.latch_a) - v(xdut.xls.latch_b))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xls.xlb
-end
-let st_x = vecmax(abs(v(xdut.xls.latch_b) - v(vgh)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xls.xlb
-end
-let st_x = vecmax(abs(v(vgh) - v(vgh)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xlb
-end
-* xdut.xls.xca
-let st_gs = abs(v(xdut.vghc) - v(xdut.xls.latch_a))
-let st_gd = abs(v(xdut.vghc) - v(xdut.xls.cas_a))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xls.xca
-end
-let st_x = vecmax(abs(v(xdut.xls.cas_a) - v(xdut.xls.latch_a)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xls.xca
-end
-let st_x = vecmax(abs(v(xdut.xls.latch_a) - v(xdut.xls.latch_a)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xca
-end
-* xdut.xls.xcb2
-let st_gs = abs(v(xdut.vghc) - v(xdut.xls.latch_b))
-let st_gd = abs(v(xdut.vghc) - v(xdut.xls.cas_b))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xls.xcb2
-end
-let st_x = vecmax(abs(v(xdut.xls.cas_b) - v(xdut.xls.latch_b)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xls.xcb2
-end
-let st_x = vecmax(abs(v(xdut.xls.latch_b) - v(xdut.xls.latch_b)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xcb2
-end
-* xdut.xls.xna
+* xdut.xls.xseton
 let st_gs = abs(v(xdut.psw) - 0)
-let st_gd = abs(v(xdut.psw) - v(xdut.xls.cas_a))
+let st_gd = abs(v(xdut.psw) - v(xdut.xls.low_on))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xna
+  set st_vg_dev = xdut.xls.xseton
 end
-let st_x = vecmax(abs(v(xdut.xls.cas_a) - 0))
+let st_x = vecmax(abs(v(xdut.xls.low_on) - 0))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xna
+  set st_vds_dev = xdut.xls.xseton
 end
 let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xna
+  set st_vbs_dev = xdut.xls.xseton
 end
-* xdut.xls.xnb
+* xdut.xls.xsetoff
 let st_gs = abs(v(xdut.xls.psw_n) - 0)
-let st_gd = abs(v(xdut.xls.psw_n) - v(xdut.xls.cas_b))
+let st_gd = abs(v(xdut.xls.psw_n) - v(xdut.xls.low_off))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xnb
+  set st_vg_dev = xdut.xls.xsetoff
 end
-let st_x = vecmax(abs(v(xdut.xls.cas_b) - 0))
+let st_x = vecmax(abs(v(xdut.xls.low_off) - 0))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xnb
+  set st_vds_dev = xdut.xls.xsetoff
 end
 let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xnb
+  set st_vbs_dev = xdut.xls.xsetoff
 end
-* xdut.xls.xpu
-let st_gs = abs(v(xdut.xls.latch_b) - v(vgh))
-let st_gd = abs(v(xdut.xls.latch_b) - v(xdut.gp))
+* xdut.xls.xproton
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.low_on))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.cas_on))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xpu
+  set st_vg_dev = xdut.xls.xproton
+end
+let st_x = vecmax(abs(v(xdut.xls.cas_on) - v(xdut.xls.low_on)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xproton
+end
+let st_x = vecmax(abs(0 - v(xdut.xls.low_on)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xproton
+end
+* xdut.xls.xprotoff
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.low_off))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.cas_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xprotoff
+end
+let st_x = vecmax(abs(v(xdut.xls.cas_off) - v(xdut.xls.low_off)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xprotoff
+end
+let st_x = vecmax(abs(0 - v(xdut.xls.low_off)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xprotoff
+end
+* xdut.xls.xcason
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.pull_on))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.cas_on))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xcason
+end
+let st_x = vecmax(abs(v(xdut.xls.cas_on) - v(xdut.xls.pull_on)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xcason
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xls.pull_on)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xcason
+end
+* xdut.xls.xcasoff
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.pull_off))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.cas_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xcasoff
+end
+let st_x = vecmax(abs(v(xdut.xls.cas_off) - v(xdut.xls.pull_off)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xcasoff
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xls.pull_off)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xcasoff
+end
+* xdut.xls.xkeepon
+let st_gs = abs(v(xdut.xls.pull_off) - v(vgh))
+let st_gd = abs(v(xdut.xls.pull_off) - v(xdut.xls.pull_on))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xkeepon
+end
+let st_x = vecmax(abs(v(xdut.xls.pull_on) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xkeepon
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xkeepon
+end
+* xdut.xls.xkeepoff
+let st_gs = abs(v(xdut.xls.pull_on) - v(vgh))
+let st_gd = abs(v(xdut.xls.pull_on) - v(xdut.xls.pull_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xkeepoff
+end
+let st_x = vecmax(abs(v(xdut.xls.pull_off) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xkeepoff
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xkeepoff
+end
+* xdut.xls.xlvon
+let st_gs = abs(v(xdut.xls.pull_on) - v(vgh))
+let st_gd = abs(v(xdut.xls.pull_on) - v(xdut.xls.level_on))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xlvon
+end
+let st_x = vecmax(abs(v(xdut.xls.level_on) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xlvon
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xlvon
+end
+* xdut.xls.xlvoff
+let st_gs = abs(v(xdut.xls.pull_off) - v(vgh))
+let st_gd = abs(v(xdut.xls.pull_off) - v(xdut.xls.level_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xlvoff
+end
+let st_x = vecmax(abs(v(xdut.xls.level_off) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xlvoff
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xlvoff
+end
+* xdut.xls.xlnon
+let st_gs = abs(v(xdut.xls.level_off) - v(xdut.vghc))
+let st_gd = abs(v(xdut.xls.level_off) - v(xdut.xls.level_on))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xlnon
+end
+let st_x = vecmax(abs(v(xdut.xls.level_on) - v(xdut.vghc)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xlnon
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.vghc)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xlnon
+end
+* xdut.xls.xlnoff
+let st_gs = abs(v(xdut.xls.level_on) - v(xdut.vghc))
+let st_gd = abs(v(xdut.xls.level_on) - v(xdut.xls.level_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xlnoff
+end
+let st_x = vecmax(abs(v(xdut.xls.level_off) - v(xdut.vghc)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xlnoff
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.vghc)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xlnoff
+end
+* xdut.xls.xb1p
+let st_gs = abs(v(xdut.xls.level_on) - v(vgh))
+let st_gd = abs(v(xdut.xls.level_on) - v(xdut.xls.gate_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xb1p
+end
+let st_x = vecmax(abs(v(xdut.xls.gate_off) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xb1p
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xb1p
+end
+* xdut.xls.xb1n
+let st_gs = abs(v(xdut.xls.level_on) - v(xdut.vghc))
+let st_gd = abs(v(xdut.xls.level_on) - v(xdut.xls.gate_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xb1n
+end
+let st_x = vecmax(abs(v(xdut.xls.gate_off) - v(xdut.vghc)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xb1n
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.vghc)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xb1n
+end
+* xdut.xls.xb2p
+let st_gs = abs(v(xdut.xls.gate_off) - v(vgh))
+let st_gd = abs(v(xdut.xls.gate_off) - v(xdut.xls.gate_on))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xb2p
+end
+let st_x = vecmax(abs(v(xdut.xls.gate_on) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xb2p
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xb2p
+end
+* xdut.xls.xb2n
+let st_gs = abs(v(xdut.xls.gate_off) - v(xdut.vghc))
+let st_gd = abs(v(xdut.xls.gate_off) - v(xdut.xls.gate_on))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xb2n
+end
+let st_x = vecmax(abs(v(xdut.xls.gate_on) - v(xdut.vghc)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xb2n
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.vghc)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xb2n
+end
+* xdut.xls.xup
+let st_gs = abs(v(xdut.xls.gate_on) - v(vgh))
+let st_gd = abs(v(xdut.xls.gate_on) - v(xdut.gp))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xup
 end
 let st_x = vecmax(abs(v(xdut.gp) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xpu
+  set st_vds_dev = xdut.xls.xup
 end
 let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xpu
+  set st_vbs_dev = xdut.xls.xup
 end
-* xdut.xls.xsw
-let st_gs = abs(v(xdut.xls.latch_b) - v(xdut.xls.clamp))
-let st_gd = abs(v(xdut.xls.latch_b) - v(xdut.gp))
+* xdut.xls.xhold
+let st_gs = abs(v(xdut.xls.gate_on) - v(xdut.vghc))
+let st_gd = abs(v(xdut.xls.gate_on) - v(xdut.gp))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xsw
+  set st_vg_dev = xdut.xls.xhold
 end
-let st_x = vecmax(abs(v(xdut.gp) - v(xdut.xls.clamp)))
+let st_x = vecmax(abs(v(xdut.gp) - v(xdut.vghc)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xsw
+  set st_vds_dev = xdut.xls.xhold
 end
-let st_x = vecmax(abs(v(xdut.xls.clamp) - v(xdut.xls.clamp)))
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.vghc)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xsw
+  set st_vbs_dev = xdut.xls.xhold
 end
-* xdut.xls.xcl
-let st_gs = abs(v(xdut.xls.bias) - v(xdut.xls.clamp))
-let st_gd = abs(v(xdut.xls.bias) - v(xdut.xls.sink))
+* xdut.xls.xfastc
+let st_gs = abs(v(xdut.vghc) - v(xdut.gp))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xls.fast))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xcl
+  set st_vg_dev = xdut.xls.xfastc
 end
-let st_x = vecmax(abs(v(xdut.xls.sink) - v(xdut.xls.clamp)))
+let st_x = vecmax(abs(v(xdut.xls.fast) - v(xdut.gp)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xcl
+  set st_vds_dev = xdut.xls.xfastc
 end
-let st_x = vecmax(abs(v(xdut.xls.clamp) - v(xdut.xls.clamp)))
+let st_x = vecmax(abs(v(vgh) - v(xdut.gp)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xcl
+  set st_vbs_dev = xdut.xls.xfastc
 end
-* xdut.xls.xpd
+* xdut.xls.xfastn
+let st_gs = abs(v(xdut.xls.rail) - v(xdut.xls.fast_low))
+let st_gd = abs(v(xdut.xls.rail) - v(xdut.xls.fast))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xfastn
+end
+let st_x = vecmax(abs(v(xdut.xls.fast) - v(xdut.xls.fast_low)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xfastn
+end
+let st_x = vecmax(abs(0 - v(xdut.xls.fast_low)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xfastn
+end
+* xdut.xls.xfast
 let st_gs = abs(v(xdut.psw) - 0)
-let st_gd = abs(v(xdut.psw) - v(xdut.xls.sink))
+let st_gd = abs(v(xdut.psw) - v(xdut.xls.fast_low))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xls.xpd
+  set st_vg_dev = xdut.xls.xfast
 end
-let st_x = vecmax(abs(v(xdut.xls.sink) - 0))
+let st_x = vecmax(abs(v(xdut.xls.fast_low) - 0))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xls.xpd
+  set st_vds_dev = xdut.xls.xfast
 end
 let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xls.xpd
+  set st_vbs_dev = xdut.xls.xfast
 end
 * xdut.xout.xmp
 let st_gs = abs(v(xdut.gp) - v(vgh))
@@ -3429,195 +4473,1059 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xout.xmh
 end
-* xdut.xout.xf1
-let st_gs = abs(v(xdut.vghc) - v(xdut.xout.rail1))
-let st_gd = abs(v(xdut.vghc) - v(vgh))
+* xdut.xout.xdiv1a
+let st_gs = abs(v(xdut.xout.upper1) - v(vgh))
+let st_gd = abs(v(xdut.xout.upper1) - v(xdut.xout.div1a))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xout.xf1
+  set st_vg_dev = xdut.xout.xdiv1a
 end
-let st_x = vecmax(abs(v(vgh) - v(xdut.xout.rail1)))
+let st_x = vecmax(abs(v(xdut.xout.div1a) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xout.xf1
+  set st_vds_dev = xdut.xout.xdiv1a
 end
-let st_x = vecmax(abs(0 - v(xdut.xout.rail1)))
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xf1
+  set st_vbs_dev = xdut.xout.xdiv1a
 end
-* xdut.xout.xf2
-let st_gs = abs(v(xdut.xout.rail1) - v(xdut.xout.rail))
-let st_gd = abs(v(xdut.xout.rail1) - v(vgh))
+* xdut.xout.xdiv1b
+let st_gs = abs(v(xdut.xout.upper1) - v(xdut.xout.div1a))
+let st_gd = abs(v(xdut.xout.upper1) - v(xdut.xout.div1b))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xout.xf2
+  set st_vg_dev = xdut.xout.xdiv1b
 end
-let st_x = vecmax(abs(v(vgh) - v(xdut.xout.rail)))
+let st_x = vecmax(abs(v(xdut.xout.div1b) - v(xdut.xout.div1a)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xout.xf2
+  set st_vds_dev = xdut.xout.xdiv1b
 end
-let st_x = vecmax(abs(0 - v(xdut.xout.rail)))
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.div1a)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xf2
+  set st_vbs_dev = xdut.xout.xdiv1b
 end
-* xdut.xout.xhip
+* xdut.xout.xdiv1c
+let st_gs = abs(v(xdut.xout.upper1) - v(xdut.xout.div1b))
+let st_gd = abs(v(xdut.xout.upper1) - v(xdut.xout.div1c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv1c
+end
+let st_x = vecmax(abs(v(xdut.xout.div1c) - v(xdut.xout.div1b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv1c
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.div1b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv1c
+end
+* xdut.xout.xdiv1d
+let st_gs = abs(v(xdut.xout.upper1) - v(xdut.xout.div1c))
+let st_gd = abs(v(xdut.xout.upper1) - v(xdut.xout.div1d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv1d
+end
+let st_x = vecmax(abs(v(xdut.xout.div1d) - v(xdut.xout.div1c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv1d
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.div1c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv1d
+end
+* xdut.xout.xdiv1e
+let st_gs = abs(v(xdut.xout.upper1) - v(xdut.xout.div1d))
+let st_gd = abs(v(xdut.xout.upper1) - v(xdut.xout.div1e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv1e
+end
+let st_x = vecmax(abs(v(xdut.xout.div1e) - v(xdut.xout.div1d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv1e
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.div1d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv1e
+end
+* xdut.xout.xdiv1f
+let st_gs = abs(v(xdut.xout.upper1) - v(xdut.xout.div1e))
+let st_gd = abs(v(xdut.xout.upper1) - v(xdut.xout.div1f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv1f
+end
+let st_x = vecmax(abs(v(xdut.xout.div1f) - v(xdut.xout.div1e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv1f
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.div1e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv1f
+end
+* xdut.xout.xdiv1g
+let st_gs = abs(v(xdut.xout.upper1) - v(xdut.xout.div1f))
+let st_gd = abs(v(xdut.xout.upper1) - v(xdut.xout.div1g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv1g
+end
+let st_x = vecmax(abs(v(xdut.xout.div1g) - v(xdut.xout.div1f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv1g
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.div1f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv1g
+end
+* xdut.xout.xdiv1h
+let st_gs = abs(v(xdut.xout.upper1) - v(xdut.xout.div1g))
+let st_gd = abs(v(xdut.xout.upper1) - v(xdut.xout.upper1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv1h
+end
+let st_x = vecmax(abs(v(xdut.xout.upper1) - v(xdut.xout.div1g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv1h
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.div1g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv1h
+end
+* xdut.xout.xdiv2a
+let st_gs = abs(v(xdut.xout.upper2) - v(xdut.xout.upper1))
+let st_gd = abs(v(xdut.xout.upper2) - v(xdut.xout.div2a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv2a
+end
+let st_x = vecmax(abs(v(xdut.xout.div2a) - v(xdut.xout.upper1)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv2a
+end
+let st_x = vecmax(abs(v(xdut.xout.upper1) - v(xdut.xout.upper1)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv2a
+end
+* xdut.xout.xdiv2b
+let st_gs = abs(v(xdut.xout.upper2) - v(xdut.xout.div2a))
+let st_gd = abs(v(xdut.xout.upper2) - v(xdut.xout.div2b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv2b
+end
+let st_x = vecmax(abs(v(xdut.xout.div2b) - v(xdut.xout.div2a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv2b
+end
+let st_x = vecmax(abs(v(xdut.xout.upper1) - v(xdut.xout.div2a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv2b
+end
+* xdut.xout.xdiv2c
+let st_gs = abs(v(xdut.xout.upper2) - v(xdut.xout.div2b))
+let st_gd = abs(v(xdut.xout.upper2) - v(xdut.xout.div2c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv2c
+end
+let st_x = vecmax(abs(v(xdut.xout.div2c) - v(xdut.xout.div2b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv2c
+end
+let st_x = vecmax(abs(v(xdut.xout.upper1) - v(xdut.xout.div2b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv2c
+end
+* xdut.xout.xdiv2d
+let st_gs = abs(v(xdut.xout.upper2) - v(xdut.xout.div2c))
+let st_gd = abs(v(xdut.xout.upper2) - v(xdut.xout.div2d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv2d
+end
+let st_x = vecmax(abs(v(xdut.xout.div2d) - v(xdut.xout.div2c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv2d
+end
+let st_x = vecmax(abs(v(xdut.xout.upper1) - v(xdut.xout.div2c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv2d
+end
+* xdut.xout.xdiv2e
+let st_gs = abs(v(xdut.xout.upper2) - v(xdut.xout.div2d))
+let st_gd = abs(v(xdut.xout.upper2) - v(xdut.xout.div2e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv2e
+end
+let st_x = vecmax(abs(v(xdut.xout.div2e) - v(xdut.xout.div2d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv2e
+end
+let st_x = vecmax(abs(v(xdut.xout.upper1) - v(xdut.xout.div2d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv2e
+end
+* xdut.xout.xdiv2f
+let st_gs = abs(v(xdut.xout.upper2) - v(xdut.xout.div2e))
+let st_gd = abs(v(xdut.xout.upper2) - v(xdut.xout.div2f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv2f
+end
+let st_x = vecmax(abs(v(xdut.xout.div2f) - v(xdut.xout.div2e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv2f
+end
+let st_x = vecmax(abs(v(xdut.xout.upper1) - v(xdut.xout.div2e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv2f
+end
+* xdut.xout.xdiv2g
+let st_gs = abs(v(xdut.xout.upper2) - v(xdut.xout.div2f))
+let st_gd = abs(v(xdut.xout.upper2) - v(xdut.xout.div2g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv2g
+end
+let st_x = vecmax(abs(v(xdut.xout.div2g) - v(xdut.xout.div2f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv2g
+end
+let st_x = vecmax(abs(v(xdut.xout.upper1) - v(xdut.xout.div2f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv2g
+end
+* xdut.xout.xdiv2h
+let st_gs = abs(v(xdut.xout.upper2) - v(xdut.xout.div2g))
+let st_gd = abs(v(xdut.xout.upper2) - v(xdut.xout.upper2))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv2h
+end
+let st_x = vecmax(abs(v(xdut.xout.upper2) - v(xdut.xout.div2g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv2h
+end
+let st_x = vecmax(abs(v(xdut.xout.upper1) - v(xdut.xout.div2g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv2h
+end
+* xdut.xout.xdiv3a
+let st_gs = abs(v(xdut.xout.upper3) - v(xdut.xout.upper2))
+let st_gd = abs(v(xdut.xout.upper3) - v(xdut.xout.div3a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv3a
+end
+let st_x = vecmax(abs(v(xdut.xout.div3a) - v(xdut.xout.upper2)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv3a
+end
+let st_x = vecmax(abs(v(xdut.xout.upper2) - v(xdut.xout.upper2)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv3a
+end
+* xdut.xout.xdiv3b
+let st_gs = abs(v(xdut.xout.upper3) - v(xdut.xout.div3a))
+let st_gd = abs(v(xdut.xout.upper3) - v(xdut.xout.div3b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv3b
+end
+let st_x = vecmax(abs(v(xdut.xout.div3b) - v(xdut.xout.div3a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv3b
+end
+let st_x = vecmax(abs(v(xdut.xout.upper2) - v(xdut.xout.div3a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv3b
+end
+* xdut.xout.xdiv3c
+let st_gs = abs(v(xdut.xout.upper3) - v(xdut.xout.div3b))
+let st_gd = abs(v(xdut.xout.upper3) - v(xdut.xout.div3c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv3c
+end
+let st_x = vecmax(abs(v(xdut.xout.div3c) - v(xdut.xout.div3b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv3c
+end
+let st_x = vecmax(abs(v(xdut.xout.upper2) - v(xdut.xout.div3b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv3c
+end
+* xdut.xout.xdiv3d
+let st_gs = abs(v(xdut.xout.upper3) - v(xdut.xout.div3c))
+let st_gd = abs(v(xdut.xout.upper3) - v(xdut.xout.div3d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv3d
+end
+let st_x = vecmax(abs(v(xdut.xout.div3d) - v(xdut.xout.div3c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv3d
+end
+let st_x = vecmax(abs(v(xdut.xout.upper2) - v(xdut.xout.div3c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv3d
+end
+* xdut.xout.xdiv3e
+let st_gs = abs(v(xdut.xout.upper3) - v(xdut.xout.div3d))
+let st_gd = abs(v(xdut.xout.upper3) - v(xdut.xout.div3e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv3e
+end
+let st_x = vecmax(abs(v(xdut.xout.div3e) - v(xdut.xout.div3d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv3e
+end
+let st_x = vecmax(abs(v(xdut.xout.upper2) - v(xdut.xout.div3d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv3e
+end
+* xdut.xout.xdiv3f
+let st_gs = abs(v(xdut.xout.upper3) - v(xdut.xout.div3e))
+let st_gd = abs(v(xdut.xout.upper3) - v(xdut.xout.div3f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv3f
+end
+let st_x = vecmax(abs(v(xdut.xout.div3f) - v(xdut.xout.div3e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv3f
+end
+let st_x = vecmax(abs(v(xdut.xout.upper2) - v(xdut.xout.div3e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv3f
+end
+* xdut.xout.xdiv3g
+let st_gs = abs(v(xdut.xout.upper3) - v(xdut.xout.div3f))
+let st_gd = abs(v(xdut.xout.upper3) - v(xdut.xout.div3g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv3g
+end
+let st_x = vecmax(abs(v(xdut.xout.div3g) - v(xdut.xout.div3f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv3g
+end
+let st_x = vecmax(abs(v(xdut.xout.upper2) - v(xdut.xout.div3f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv3g
+end
+* xdut.xout.xdiv3h
+let st_gs = abs(v(xdut.xout.upper3) - v(xdut.xout.div3g))
+let st_gd = abs(v(xdut.xout.upper3) - v(xdut.xout.upper3))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv3h
+end
+let st_x = vecmax(abs(v(xdut.xout.upper3) - v(xdut.xout.div3g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv3h
+end
+let st_x = vecmax(abs(v(xdut.xout.upper2) - v(xdut.xout.div3g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv3h
+end
+* xdut.xout.xdiv4a
+let st_gs = abs(v(xdut.xout.upper4) - v(xdut.xout.upper3))
+let st_gd = abs(v(xdut.xout.upper4) - v(xdut.xout.div4a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv4a
+end
+let st_x = vecmax(abs(v(xdut.xout.div4a) - v(xdut.xout.upper3)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv4a
+end
+let st_x = vecmax(abs(v(xdut.xout.upper3) - v(xdut.xout.upper3)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv4a
+end
+* xdut.xout.xdiv4b
+let st_gs = abs(v(xdut.xout.upper4) - v(xdut.xout.div4a))
+let st_gd = abs(v(xdut.xout.upper4) - v(xdut.xout.div4b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv4b
+end
+let st_x = vecmax(abs(v(xdut.xout.div4b) - v(xdut.xout.div4a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv4b
+end
+let st_x = vecmax(abs(v(xdut.xout.upper3) - v(xdut.xout.div4a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv4b
+end
+* xdut.xout.xdiv4c
+let st_gs = abs(v(xdut.xout.upper4) - v(xdut.xout.div4b))
+let st_gd = abs(v(xdut.xout.upper4) - v(xdut.xout.div4c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv4c
+end
+let st_x = vecmax(abs(v(xdut.xout.div4c) - v(xdut.xout.div4b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv4c
+end
+let st_x = vecmax(abs(v(xdut.xout.upper3) - v(xdut.xout.div4b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv4c
+end
+* xdut.xout.xdiv4d
+let st_gs = abs(v(xdut.xout.upper4) - v(xdut.xout.div4c))
+let st_gd = abs(v(xdut.xout.upper4) - v(xdut.xout.div4d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv4d
+end
+let st_x = vecmax(abs(v(xdut.xout.div4d) - v(xdut.xout.div4c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv4d
+end
+let st_x = vecmax(abs(v(xdut.xout.upper3) - v(xdut.xout.div4c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv4d
+end
+* xdut.xout.xdiv4e
+let st_gs = abs(v(xdut.xout.upper4) - v(xdut.xout.div4d))
+let st_gd = abs(v(xdut.xout.upper4) - v(xdut.xout.div4e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv4e
+end
+let st_x = vecmax(abs(v(xdut.xout.div4e) - v(xdut.xout.div4d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv4e
+end
+let st_x = vecmax(abs(v(xdut.xout.upper3) - v(xdut.xout.div4d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv4e
+end
+* xdut.xout.xdiv4f
+let st_gs = abs(v(xdut.xout.upper4) - v(xdut.xout.div4e))
+let st_gd = abs(v(xdut.xout.upper4) - v(xdut.xout.div4f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv4f
+end
+let st_x = vecmax(abs(v(xdut.xout.div4f) - v(xdut.xout.div4e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv4f
+end
+let st_x = vecmax(abs(v(xdut.xout.upper3) - v(xdut.xout.div4e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv4f
+end
+* xdut.xout.xdiv4g
+let st_gs = abs(v(xdut.xout.upper4) - v(xdut.xout.div4f))
+let st_gd = abs(v(xdut.xout.upper4) - v(xdut.xout.div4g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv4g
+end
+let st_x = vecmax(abs(v(xdut.xout.div4g) - v(xdut.xout.div4f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv4g
+end
+let st_x = vecmax(abs(v(xdut.xout.upper3) - v(xdut.xout.div4f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv4g
+end
+* xdut.xout.xdiv4h
+let st_gs = abs(v(xdut.xout.upper4) - v(xdut.xout.div4g))
+let st_gd = abs(v(xdut.xout.upper4) - v(xdut.xout.upper4))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv4h
+end
+let st_x = vecmax(abs(v(xdut.xout.upper4) - v(xdut.xout.div4g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv4h
+end
+let st_x = vecmax(abs(v(xdut.xout.upper3) - v(xdut.xout.div4g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv4h
+end
+* xdut.xout.xdiv5a
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.upper4))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.div5a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv5a
+end
+let st_x = vecmax(abs(v(xdut.xout.div5a) - v(xdut.xout.upper4)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv5a
+end
+let st_x = vecmax(abs(v(xdut.xout.upper4) - v(xdut.xout.upper4)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv5a
+end
+* xdut.xout.xdiv5b
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.div5a))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.div5b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv5b
+end
+let st_x = vecmax(abs(v(xdut.xout.div5b) - v(xdut.xout.div5a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv5b
+end
+let st_x = vecmax(abs(v(xdut.xout.upper4) - v(xdut.xout.div5a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv5b
+end
+* xdut.xout.xdiv5c
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.div5b))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.div5c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv5c
+end
+let st_x = vecmax(abs(v(xdut.xout.div5c) - v(xdut.xout.div5b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv5c
+end
+let st_x = vecmax(abs(v(xdut.xout.upper4) - v(xdut.xout.div5b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv5c
+end
+* xdut.xout.xdiv5d
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.div5c))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.div5d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv5d
+end
+let st_x = vecmax(abs(v(xdut.xout.div5d) - v(xdut.xout.div5c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv5d
+end
+let st_x = vecmax(abs(v(xdut.xout.upper4) - v(xdut.xout.div5c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv5d
+end
+* xdut.xout.xdiv5e
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.div5d))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.div5e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv5e
+end
+let st_x = vecmax(abs(v(xdut.xout.div5e) - v(xdut.xout.div5d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv5e
+end
+let st_x = vecmax(abs(v(xdut.xout.upper4) - v(xdut.xout.div5d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv5e
+end
+* xdut.xout.xdiv5f
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.div5e))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.div5f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv5f
+end
+let st_x = vecmax(abs(v(xdut.xout.div5f) - v(xdut.xout.div5e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv5f
+end
+let st_x = vecmax(abs(v(xdut.xout.upper4) - v(xdut.xout.div5e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv5f
+end
+* xdut.xout.xdiv5g
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.div5f))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.div5g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv5g
+end
+let st_x = vecmax(abs(v(xdut.xout.div5g) - v(xdut.xout.div5f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv5g
+end
+let st_x = vecmax(abs(v(xdut.xout.upper4) - v(xdut.xout.div5f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv5g
+end
+* xdut.xout.xdiv5h
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.div5g))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.rail))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv5h
+end
+let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.div5g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv5h
+end
+let st_x = vecmax(abs(v(xdut.xout.upper4) - v(xdut.xout.div5g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv5h
+end
+* xdut.xout.xdiv6a
+let st_gs = abs(0 - v(xdut.xout.rail))
+let st_gd = abs(0 - v(xdut.xout.div6a))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv6a
+end
+let st_x = vecmax(abs(v(xdut.xout.div6a) - v(xdut.xout.rail)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv6a
+end
+let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.rail)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv6a
+end
+* xdut.xout.xdiv6b
+let st_gs = abs(0 - v(xdut.xout.div6a))
+let st_gd = abs(0 - v(xdut.xout.div6b))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv6b
+end
+let st_x = vecmax(abs(v(xdut.xout.div6b) - v(xdut.xout.div6a)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv6b
+end
+let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.div6a)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv6b
+end
+* xdut.xout.xdiv6c
+let st_gs = abs(0 - v(xdut.xout.div6b))
+let st_gd = abs(0 - v(xdut.xout.div6c))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv6c
+end
+let st_x = vecmax(abs(v(xdut.xout.div6c) - v(xdut.xout.div6b)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv6c
+end
+let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.div6b)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv6c
+end
+* xdut.xout.xdiv6d
+let st_gs = abs(0 - v(xdut.xout.div6c))
+let st_gd = abs(0 - v(xdut.xout.div6d))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv6d
+end
+let st_x = vecmax(abs(v(xdut.xout.div6d) - v(xdut.xout.div6c)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv6d
+end
+let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.div6c)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv6d
+end
+* xdut.xout.xdiv6e
+let st_gs = abs(0 - v(xdut.xout.div6d))
+let st_gd = abs(0 - v(xdut.xout.div6e))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv6e
+end
+let st_x = vecmax(abs(v(xdut.xout.div6e) - v(xdut.xout.div6d)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv6e
+end
+let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.div6d)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv6e
+end
+* xdut.xout.xdiv6f
+let st_gs = abs(0 - v(xdut.xout.div6e))
+let st_gd = abs(0 - v(xdut.xout.div6f))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv6f
+end
+let st_x = vecmax(abs(v(xdut.xout.div6f) - v(xdut.xout.div6e)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv6f
+end
+let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.div6e)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv6f
+end
+* xdut.xout.xdiv6g
+let st_gs = abs(0 - v(xdut.xout.div6f))
+let st_gd = abs(0 - v(xdut.xout.div6g))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv6g
+end
+let st_x = vecmax(abs(v(xdut.xout.div6g) - v(xdut.xout.div6f)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv6g
+end
+let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.div6f)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv6g
+end
+* xdut.xout.xdiv6h
+let st_gs = abs(0 - v(xdut.xout.div6g))
+let st_gd = abs(0 - 0)
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xdiv6h
+end
+let st_x = vecmax(abs(0 - v(xdut.xout.div6g)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xdiv6h
+end
+let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.div6g)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xdiv6h
+end
+* xdut.xout.xinp
 let st_gs = abs(v(xdut.hold) - v(xdut.xout.rail))
 let st_gd = abs(v(xdut.hold) - v(xdut.xout.hold_n))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xout.xhip
+  set st_vg_dev = xdut.xout.xinp
 end
 let st_x = vecmax(abs(v(xdut.xout.hold_n) - v(xdut.xout.rail)))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xout.xhip
+  set st_vds_dev = xdut.xout.xinp
 end
 let st_x = vecmax(abs(v(xdut.xout.rail) - v(xdut.xout.rail)))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xhip
+  set st_vbs_dev = xdut.xout.xinp
 end
-* xdut.xout.xhin
+* xdut.xout.xinn
 let st_gs = abs(v(xdut.hold) - 0)
 let st_gd = abs(v(xdut.hold) - v(xdut.xout.hold_n))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xout.xhin
+  set st_vg_dev = xdut.xout.xinn
 end
 let st_x = vecmax(abs(v(xdut.xout.hold_n) - 0))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xout.xhin
+  set st_vds_dev = xdut.xout.xinn
 end
 let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xhin
+  set st_vbs_dev = xdut.xout.xinn
 end
-* xdut.xout.xha
-let st_gs = abs(v(xdut.xout.hold_b) - v(vgh))
-let st_gd = abs(v(xdut.xout.hold_b) - v(xdut.xout.hold_a))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xout.xha
-end
-let st_x = vecmax(abs(v(xdut.xout.hold_a) - v(vgh)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xout.xha
-end
-let st_x = vecmax(abs(v(vgh) - v(vgh)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xha
-end
-* xdut.xout.xhb
-let st_gs = abs(v(xdut.xout.hold_a) - v(vgh))
-let st_gd = abs(v(xdut.xout.hold_a) - v(xdut.xout.hold_b))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xout.xhb
-end
-let st_x = vecmax(abs(v(xdut.xout.hold_b) - v(vgh)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xout.xhb
-end
-let st_x = vecmax(abs(v(vgh) - v(vgh)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xhb
-end
-* xdut.xout.xhca
-let st_gs = abs(v(xdut.vghc) - v(xdut.xout.hold_a))
-let st_gd = abs(v(xdut.vghc) - v(xdut.xout.hcas_a))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xout.xhca
-end
-let st_x = vecmax(abs(v(xdut.xout.hcas_a) - v(xdut.xout.hold_a)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xout.xhca
-end
-let st_x = vecmax(abs(v(xdut.xout.hold_a) - v(xdut.xout.hold_a)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xhca
-end
-* xdut.xout.xhcb
-let st_gs = abs(v(xdut.vghc) - v(xdut.xout.hold_b))
-let st_gd = abs(v(xdut.vghc) - v(xdut.xout.hcas_b))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xout.xhcb
-end
-let st_x = vecmax(abs(v(xdut.xout.hcas_b) - v(xdut.xout.hold_b)))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xout.xhcb
-end
-let st_x = vecmax(abs(v(xdut.xout.hold_b) - v(xdut.xout.hold_b)))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xhcb
-end
-* xdut.xout.xhna
+* xdut.xout.xseton
 let st_gs = abs(v(xdut.hold) - 0)
-let st_gd = abs(v(xdut.hold) - v(xdut.xout.hcas_a))
+let st_gd = abs(v(xdut.hold) - v(xdut.xout.low_on))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xout.xhna
+  set st_vg_dev = xdut.xout.xseton
 end
-let st_x = vecmax(abs(v(xdut.xout.hcas_a) - 0))
+let st_x = vecmax(abs(v(xdut.xout.low_on) - 0))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xout.xhna
+  set st_vds_dev = xdut.xout.xseton
 end
 let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xhna
+  set st_vbs_dev = xdut.xout.xseton
 end
-* xdut.xout.xhnb
+* xdut.xout.xsetoff
 let st_gs = abs(v(xdut.xout.hold_n) - 0)
-let st_gd = abs(v(xdut.xout.hold_n) - v(xdut.xout.hcas_b))
+let st_gd = abs(v(xdut.xout.hold_n) - v(xdut.xout.low_off))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
-  set st_vg_dev = xdut.xout.xhnb
+  set st_vg_dev = xdut.xout.xsetoff
 end
-let st_x = vecmax(abs(v(xdut.xout.hcas_b) - 0))
+let st_x = vecmax(abs(v(xdut.xout.low_off) - 0))
 if st_x > st_vds
   let st_vds = st_x
-  set st_vds_dev = xdut.xout.xhnb
+  set st_vds_dev = xdut.xout.xsetoff
 end
 let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
-  set st_vbs_dev = xdut.xout.xhnb
+  set st_vbs_dev = xdut.xout.xsetoff
+end
+* xdut.xout.xproton
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.low_on))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.cas_on))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xproton
+end
+let st_x = vecmax(abs(v(xdut.xout.cas_on) - v(xdut.xout.low_on)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xproton
+end
+let st_x = vecmax(abs(0 - v(xdut.xout.low_on)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xproton
+end
+* xdut.xout.xprotoff
+let st_gs = abs(v(xdut.xout.rail) - v(xdut.xout.low_off))
+let st_gd = abs(v(xdut.xout.rail) - v(xdut.xout.cas_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xprotoff
+end
+let st_x = vecmax(abs(v(xdut.xout.cas_off) - v(xdut.xout.low_off)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xprotoff
+end
+let st_x = vecmax(abs(0 - v(xdut.xout.low_off)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xprotoff
+end
+* xdut.xout.xcason
+let st_gs = abs(v(xdut.vghc) - v(xdut.xout.pull_on))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xout.cas_on))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xcason
+end
+let st_x = vecmax(abs(v(xdut.xout.cas_on) - v(xdut.xout.pull_on)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xcason
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.pull_on)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xcason
+end
+* xdut.xout.xcasoff
+let st_gs = abs(v(xdut.vghc) - v(xdut.xout.pull_off))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xout.cas_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xcasoff
+end
+let st_x = vecmax(abs(v(xdut.xout.cas_off) - v(xdut.xout.pull_off)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xcasoff
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.pull_off)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xcasoff
+end
+* xdut.xout.xkeepon
+let st_gs = abs(v(xdut.xout.pull_off) - v(vgh))
+let st_gd = abs(v(xdut.xout.pull_off) - v(xdut.xout.pull_on))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xkeepon
+end
+let st_x = vecmax(abs(v(xdut.xout.pull_on) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xkeepon
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xkeepon
+end
+* xdut.xout.xkeepoff
+let st_gs = abs(v(xdut.xout.pull_on) - v(vgh))
+let st_gd = abs(v(xdut.xout.pull_on) - v(xdut.xout.pull_off))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xkeepoff
+end
+let st_x = vecmax(abs(v(xdut.xout.pull_off) - v(vgh)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xkeepoff
+end
+let st_x = vecmax(abs(v(vgh) - v(vgh)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xkeepoff
 end
 * xdut.xout.xhs
-let st_gs = abs(v(xdut.xout.hold_a) - v(vgh))
-let st_gd = abs(v(xdut.xout.hold_a) - v(xdut.xout.htop))
+let st_gs = abs(v(xdut.xout.pull_on) - v(vgh))
+let st_gd = abs(v(xdut.xout.pull_on) - v(xdut.xout.hmid))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xout.xhs
 end
-let st_x = vecmax(abs(v(xdut.xout.htop) - v(vgh)))
+let st_x = vecmax(abs(v(xdut.xout.hmid) - v(vgh)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xout.xhs
@@ -3626,6 +5534,42 @@ let st_x = vecmax(abs(v(vgh) - v(vgh)))
 if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xout.xhs
+end
+* xdut.xout.xhc
+let st_gs = abs(v(xdut.vghc) - v(xdut.xout.hmid))
+let st_gd = abs(v(xdut.vghc) - v(xdut.xout.htop))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xhc
+end
+let st_x = vecmax(abs(v(xdut.xout.htop) - v(xdut.xout.hmid)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xhc
+end
+let st_x = vecmax(abs(v(vgh) - v(xdut.xout.hmid)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xhc
+end
+* xdut.xout.xhr
+let st_gs = abs(v(xdut.xout.hold_n) - 0)
+let st_gd = abs(v(xdut.xout.hold_n) - v(xdut.xout.htop))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xhr
+end
+let st_x = vecmax(abs(v(xdut.xout.htop) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xhr
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xhr
 end
 * xdut.xout.xhd
 let st_gs = abs(v(xdut.xout.hold_n) - 0)
@@ -3644,6 +5588,114 @@ let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xout.xhd
+end
+* xdut.xout.xcl1
+let st_gs = abs(v(xdut.xout.clamp1) - v(xdut.xout.hgate))
+let st_gd = abs(v(xdut.xout.clamp1) - v(xdut.xout.clamp1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xcl1
+end
+let st_x = vecmax(abs(v(xdut.xout.clamp1) - v(xdut.xout.hgate)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xcl1
+end
+let st_x = vecmax(abs(v(xdut.xout.hgate) - v(xdut.xout.hgate)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xcl1
+end
+* xdut.xout.xcl2
+let st_gs = abs(v(xdut.xout.clamp2) - v(xdut.xout.clamp1))
+let st_gd = abs(v(xdut.xout.clamp2) - v(xdut.xout.clamp2))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xcl2
+end
+let st_x = vecmax(abs(v(xdut.xout.clamp2) - v(xdut.xout.clamp1)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xcl2
+end
+let st_x = vecmax(abs(v(xdut.xout.clamp1) - v(xdut.xout.clamp1)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xcl2
+end
+* xdut.xout.xcl3
+let st_gs = abs(v(xdut.xout.clamp3) - v(xdut.xout.clamp2))
+let st_gd = abs(v(xdut.xout.clamp3) - v(xdut.xout.clamp3))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xcl3
+end
+let st_x = vecmax(abs(v(xdut.xout.clamp3) - v(xdut.xout.clamp2)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xcl3
+end
+let st_x = vecmax(abs(v(xdut.xout.clamp2) - v(xdut.xout.clamp2)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xcl3
+end
+* xdut.xout.xcl4
+let st_gs = abs(v(xdut.xout.clamp4) - v(xdut.xout.clamp3))
+let st_gd = abs(v(xdut.xout.clamp4) - v(xdut.xout.clamp4))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xcl4
+end
+let st_x = vecmax(abs(v(xdut.xout.clamp4) - v(xdut.xout.clamp3)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xcl4
+end
+let st_x = vecmax(abs(v(xdut.xout.clamp3) - v(xdut.xout.clamp3)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xcl4
+end
+* xdut.xout.xcb
+let st_gs = abs(v(xdut.xout.clamp4) - v(xdut.xout.clamp4))
+let st_gd = abs(v(xdut.xout.clamp4) - v(vghm))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xcb
+end
+let st_x = vecmax(abs(v(vghm) - v(xdut.xout.clamp4)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xcb
+end
+let st_x = vecmax(abs(v(xdut.xout.clamp4) - v(xdut.xout.clamp4)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xcb
+end
+* xdut.xout.xcr
+let st_gs = abs(v(xdut.xout.hold_n) - 0)
+let st_gd = abs(v(xdut.xout.hold_n) - v(xdut.xout.clamp4))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xout.xcr
+end
+let st_x = vecmax(abs(v(xdut.xout.clamp4) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xout.xcr
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xout.xcr
 end
 * xdut.xlogic.xsen.xmp1
 let st_gs = abs(v(en) - v(vin))
@@ -6669,7 +8721,7 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xlogic.xoa.xmn
 end
-echo "stress: 370 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
+echo "stress: 484 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
 echo "vg_max_v = $&st_vg"
 echo "vds_max_v = $&st_vds"
 echo "vbs_max_v = $&st_vbs"
