@@ -24,25 +24,31 @@ xdut   vin  0  en  vref  vt  iref1  ib  ibh  rdy  pac_bgr
 *==============================================================================
 * loads
 *==============================================================================
-* pac_integ mirror diode
+* pac_integ K1 mirror diode, two units
 vmr    vin   lr    0
-xlr    lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xlr1   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+xlr2   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
 vmr2   lrd   iref1  0
 
-* pac_sink bias diode
+* pac_sink bias diode and its switch, amplifier enabled
 vmb    vin   lb    0
-xlb    lbd   lbd   lb   lb   sky130_fd_pr__pfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
-vmb2   lbd   ib    0
+xlb    lbd   lbd   lb   lb   sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1    ad=5.8   as=5.8   pd=40.58   ps=40.58
+xlbs   lbs   0     lbd  lb   sky130_fd_pr__pfet_g5v0d10v5  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58    ps=8.58
+vmb2   lbs   ib    0
 
-* pac_ls resistor and cascode
-xlhr   vgh   lhd   0    sky130_fd_pr__res_high_po_0p35  l=4000
-xlhc   lhd   vin   lhs  0  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* pac_ls resistor string, replica and cascode
+xlhr   vgh   lhr   0    sky130_fd_pr__res_high_po_0p35  l=5152
+xlhp   lhd   lhd   lhr  lhr  sky130_fd_pr__pfet_g5v0d10v5  w=160 l=0.5  ad=46.4  as=46.4  pd=320.58  ps=320.58
+xlhc   lhd   vin   lhs  0    sky130_fd_pr__nfet_g5v0d10v5  w=4   l=1    ad=1.16  as=1.16  pd=8.58    ps=8.58
 vmh    lhs   ibh   0
 
-* gate loads
-cvref  vref  0     0.1p
-cvt    vt    0     0.1p
-crdy   rdy   0     10f
+* gate and wire loads
+cvref  vref  0     0.2p
+cvt    vt    0     0.3p
+ciref1 iref1 0     30f
+cib    ib    0     60f
+cibh   ibh   0     60f
+crdy   rdy   0     20f
 
 .tran 50n 150u 0 200n
 .control

@@ -3,10 +3,33 @@
 *------------------------------------------------------------------------------
 
 *==============================================================================
+* inverter
+*==============================================================================
+.subckt pac_bgr_inv out in vin gnd
+xmp  out  in  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmn  out  in  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+.ends pac_bgr_inv
+
+*==============================================================================
+* Schmitt inverter
+*==============================================================================
+.subckt pac_bgr_schmitt out in vin gnd
+xmp1  p1   in   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmp2  out  in   p1   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmp3  gnd  out  p1   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmn1  n1   in   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmn2  out  in   n1   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmn3  vin  out  n1   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+.ends pac_bgr_schmitt
+
+*==============================================================================
 * core: PTAT pair, amplifier and VREF summing node
 *==============================================================================
-* fb_drive is node B of the core, fb_sense the amplifier input that reads it.
-.subckt pac_bgr_core vin gnd enp enn vg amp vref fb_drive fb_sense
+* A, B and the amplifier output each have a drive and a sense port (a and
+* a_in, b and b_in, amp and amp_in) so that the loop bench can break them.
+* cz is the compensation capacitor, which the start-up kick charges, and vgt
+* the tail bias, which the loop bench can hold at AC ground.
+.subckt pac_bgr_core vin gnd enp enn vg vgt vref a a_in b b_in amp amp_in cz
 
 * PNP array, one unit against eight
 xq1  gnd  gnd  a    sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -20,79 +43,86 @@ xq8  gnd  gnd  c    sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq9  gnd  gnd  c    sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT resistor
-xr1  fb_drive  c  gnd  sky130_fd_pr__res_high_po_0p35  l=464
+xr1  b  c  gnd  sky130_fd_pr__res_high_po_0p35  l=464
 
-* VREF node: output current into R3, CTAT share through R5 from A and B
-* R5 lands on both A and B so the two core branches stay loaded alike.
-xr3   vref  gnd       gnd  sky130_fd_pr__res_high_po_0p35  l=1929
-xr5a  vref  a         gnd  sky130_fd_pr__res_high_po_0p35  l=9206
-xr5b  vref  fb_drive  gnd  sky130_fd_pr__res_high_po_0p35  l=9206
+* VREF node: mirror output into R3, CTAT share through R5 from A and B
+* R5 lands on both A and B so the two core branches stay loaded alike. R5a is
+* 10% longer: with the PNPs still off, A then sits above B and the amplifier
+* drives the core up instead of resting. At the operating point A and B are
+* within 0.2 V of VREF, so the error stays under 2 nA against 127 nA.
+xr3   vref  gnd  gnd  sky130_fd_pr__res_high_po_0p35  l=1929
+xr5a  vref  a    gnd  sky130_fd_pr__res_high_po_0p35  l=10127
+xr5b  vref  b    gnd  sky130_fd_pr__res_high_po_0p35  l=9206
 
 * mirror, unit w=1 l=10 (about 60 nA)
-xm1a  a         vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm1b  a         vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm2a  fb_drive  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm2b  fb_drive  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3a  vref      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3b  vref      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3c  vref      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3d  vref      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3e  vref      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmda  vg        vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmdb  vg        vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm1a  a     vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm1b  a     vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm2a  b     vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm2b  b     vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm3a  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm3b  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm3c  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm3d  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm3e  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmda  vg    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmdb  vg    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * amplifier: PMOS pair in own wells, because A and B sit at VBE
-xmt1  tail  vg        vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmt2  tail  vg        vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmt3  tail  vg        vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmt4  tail  vg        vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmpa  ld    a         tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmpb  amp   fb_sense  tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmla  ld    ld        gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmlb  amp   ld        gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmt1  tail  vgt   vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmt2  tail  vgt   vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmt3  tail  vgt   vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmt4  tail  vgt   vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmpa  ld    a_in  tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmpb  amp   b_in  tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmla  ld    ld    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmlb  amp   ld    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * gain stage into the mirror diode, sized as one load for zero systematic offset
-xmn   vg    amp       gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xcc   amp   gnd  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xmn   vg    amp_in  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xcc   cz    gnd  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xrz   amp   cz    gnd  sky130_fd_pr__res_high_po_0p35  l=330  $ zero near the mirror gate pole
 
 * shutdown
-xmsw  vg    enp       vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmso  amp   enn       gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmsw  vg    enp  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmso  amp   enn  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 .ends pac_bgr_core
 
 *==============================================================================
-* V-to-I: forces inp across the resistor on fb_drive, sinks from out
+* V-to-I: forces inp across the resistor on fb, sinks from out
 *==============================================================================
-.subckt pac_bgr_vti vin gnd vg enn inp out fb_drive fb_sense
+.subckt pac_bgr_vti vin gnd vg enn inp out fb fb_in
 
-xmt1  tail  vg        vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xmt2  tail  vg        vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xmpa  ld    inp       tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
-xmpb  drv   fb_sense  tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
-xmla  ld    ld        gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1   l=10  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xmlb  drv   ld        gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1   l=10  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmt1  tail  vg     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmt2  tail  vg     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10  ad=0.29  as=0.29  pd=2.58   ps=2.58
+* The pair wells sit on VIN. The body effect lifts the tail, so drv can reach
+* the follower gate at 1 uA.
+xmpa  ld    inp    tail  vin   sky130_fd_pr__pfet_g5v0d10v5  w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmpb  drv   fb_in  tail  vin   sky130_fd_pr__pfet_g5v0d10v5  w=4   l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmla  ld    ld     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1   l=10  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmlb  drv   ld     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1   l=10  ad=0.29  as=0.29  pd=2.58   ps=2.58
 xcc   drv   gnd  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 
 * follower, wide so its gate stays within the pair's output range
-xmf   out   drv       fb_drive  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=10  l=1  ad=2.9  as=2.9  pd=25.8  ps=25.8
+xmf   out   drv    fb    gnd   sky130_fd_pr__nfet_g5v0d10v5  w=10  l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58
 
-xmso  drv   enn       gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmso  drv   enn    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 .ends pac_bgr_vti
 
 *==============================================================================
-* pac_bgr
+* pac_bgr with its loops brought out
 *==============================================================================
-.subckt pac_bgr vin gnd en vref vt iref1 ib ibh rdy
+.subckt pac_bgr_main vin gnd en vref vt iref1 ib ibh rdy a a_in b b_in amp amp_in nt nt_in nh nh_in vg vgt
 
 * enable buffer
-xie1p  enn  en   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xie1n  enn  en   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xie2p  enp  enn  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xie2n  enp  enn  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xien   enn  en   vin  gnd  pac_bgr_inv
+xiep   enp  enn  vin  gnd  pac_bgr_inv
 
 * core
-xcore  vin  gnd  enp  enn  vg  amp  vref  nb  nb  pac_bgr_core
+xcore  vin  gnd  enp  enn  vg  vgt  vref  a  a_in  b  b_in  amp  amp_in  cz  pac_bgr_core
 
+*------------------------------------------------------------------------------
+* V', I_REF1, IBH and IB
+*------------------------------------------------------------------------------
 * V' leg
 xmv1  vt  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmv2  vt  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -101,14 +131,14 @@ xmv4  vt  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.2
 xr4   vt  gnd  gnd  sky130_fd_pr__res_high_po_0p35  l=2512
 
 * I_REF1 = V'/R_T, R_T n+ diffusion
-xvt    vin  gnd  vg  enn  vt    iref1  nt  nt  pac_bgr_vti
+xvt    vin  gnd  vg  enn  vt    iref1  nt  nt_in  pac_bgr_vti
 xrt    nt   gnd  gnd  sky130_fd_pr__res_generic_nd  w=0.5  l=10343
 
 * IBH = VREF/R_H
-xvh    vin  gnd  vg  enn  vref  ibh    nh  nh  pac_bgr_vti
+xvh    vin  gnd  vg  enn  vref  ibh    nh  nh_in  pac_bgr_vti
 xrh    nh   gnd  gnd  sky130_fd_pr__res_high_po_0p35  l=602
 
-* IB mirror
+* IB mirror, 4 units out
 xmb1  nbd  vg   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmb2  nbd  vg   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbd  nbd  nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -117,24 +147,119 @@ xmo2  ib   nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0
 xmo3  ib   nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmo4  ib   nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* start-up: kick the amplifier output until the mirror has charged sn
-xmcs  sn   vg   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
-xcsn  sn   gnd  sky130_fd_pr__cap_mim_m3_1  w=7  l=7
-xmrs  sn   enn  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xmg1  sx   sn   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmg2  st   enn  sx   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmg3  st   sn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xmg4  st   enn  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xmg5  stb  st   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmg6  stb  st   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xmst  amp  stb  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   ad=0.122  as=0.122  pd=1.42  ps=1.42
+*------------------------------------------------------------------------------
+* start-up
+*------------------------------------------------------------------------------
+* The reference, kicks and detectors run only between enable and ready, so
+* nothing of the start-up draws current once RDY is high. One kick pulls the
+* mirror gate down until the mirror carries about half its current, the other
+* lifts the amplifier output until the gain stage does.
 
-* ready: a slower copy of the start-up sense
-xmcr  rn   vg   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
-xcrn  rn   gnd  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-xmrr  rn   enn  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xmr1  rnb  rn   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmr2  rnb  rn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xmr3  rdy  rnb  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmr4  rdy  rnb  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+* reference, about 0.63 uA
+xrk   vin  rk    gnd  sky130_fd_pr__res_high_po_0p35  l=4300
+xmra  rk   enp   rs   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmrb  rs   rdyb  rn   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr1  rn   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr2  rn   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr3  rn   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr4  rn   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr5  rn   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr6  rn   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* mirror gates clamped off with the reference, else they decay slowly
+xmrz  rn   rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmre  rn   enn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmpe  kp   enp   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* PMOS side of the reference, three NMOS units into five PMOS units
+xmp1  kp   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmp2  kp   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmp3  kp   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmpd1 kp   kp    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmpd2 kp   kp    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmpd3 kp   kp    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmpd4 kp   kp    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmpd5 kp   kp    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* mirror gate kick, four units, until ok
+xmg1  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmg2  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmg3  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmg4  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* The ready switch sits on vg, so it opens before ok falls and the kick node
+* never shares its charge with the mirror gate.
+xmgr  vg   rdyb  kgs  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmgs  kgs  okb   kg   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* amplifier output kick, roughly 1 uA into the compensation capacitor, until
+* aok. Charging cz rather than amp keeps the drop across the zero resistor out
+* of what aok sees. The switches sit in the source, and ks2 is held at GND
+* once the kick ends, so nothing couples through the kick device afterwards.
+xmks  ks1  aok   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmkr  ks2  rdy   ks1  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmkz  ks2  aok   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmko  cz   kp    ks2  vin  sky130_fd_pr__pfet_g5v0d10v5  w=6    l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
+
+* ok: three mirror units against one reference unit, above about 55%
+xmc1  dc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmc2  dc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmc3  dc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmcs  det  rdy   dc   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmct  det  rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmcr  det  rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmce  det  enn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xiok  okb  det   vin  gnd  pac_bgr_inv
+xiob  ok   okb   vin  gnd  pac_bgr_inv
+
+* aok: a copy of the gain stage against one PMOS unit, above about 50%
+xmac  ga   amp   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2    l=10   ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmat  ga   kp    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmae  ga   enp   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xiak  aok  ga    vin  gnd  pac_bgr_inv
+xiab  aokb aok   vin  gnd  pac_bgr_inv
+
+* vok: a PMOS diode, R_u and a PNP against three reference units. The branch
+* needs VBE plus a PMOS gate drop before it conducts, as the core amplifier
+* does, so vok holds RDY low until VIN has some margin over what the core
+* needs. It trips near 2.4 V at tt, 1.9 V at fast_hot and 2.8 V at slow_cold.
+xmu1  pu   pu    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xru   pu   ru    gnd  sky130_fd_pr__res_high_po_0p35  l=3440
+xmu2  ru   enp   ru2  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmu3  ru2  rdyb  qu   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xqu   gnd  gnd   qu   sky130_fd_pr__pnp_05v5_W3p40L3p40
+xmu4  ud   pu    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmu5  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmu6  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmu7  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmu8  ud   rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmu9  ud   enn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xivk  vokb ud    vin  gnd  pac_bgr_inv
+
+*------------------------------------------------------------------------------
+* ready
+*------------------------------------------------------------------------------
+* One core unit charges ct while ok, aok and vok are all high, and any of
+* them low empties it. The Schmitt edge turns rdyb fully low before rdy shuts
+* the detectors. RDY then holds ct charged through the same unit until enable
+* low.
+xmtc  tc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmto  to   okb   tc   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmta  tv   aokb  to   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmtv  tm   vokb  tv   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmtr  tm   rdyb  tc   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmte  tm   enn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmt1  tm   okb   td   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmt2  tm   aokb  td   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmt4  tm   vokb  td   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmt3  td   rdyb  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xct   tm   gnd  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xirb  rdyb tm    vin  gnd  pac_bgr_schmitt
+xird  rdy  rdyb  vin  gnd  pac_bgr_inv
+.ends pac_bgr_main
+
+*==============================================================================
+* pac_bgr
+*==============================================================================
+.subckt pac_bgr vin gnd en vref vt iref1 ib ibh rdy
+xmain  vin gnd en vref vt iref1 ib ibh rdy a a b b amp amp nt nt nh nh vg vg  pac_bgr_main
 .ends pac_bgr

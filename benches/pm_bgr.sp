@@ -1,0 +1,109 @@
+pacslew pm_bgr bench
+*------------------------------------------------------------------------------
+* pm_bgr.sp   phase margin of the bandgap and V-to-I loops
+*------------------------------------------------------------------------------
+
+*==============================================================================
+* supplies
+*==============================================================================
+vvin   vin_s   0     {vdd}
+rvin   vin_s   vin   0.5
+cvin   vin     0     1u
+vvgh   vgh_s   0     {vgh}
+rvgh   vgh_s   vgh   0.5
+cvgh   vgh     0     1u
+ren    vin     en    1k
+
+*==============================================================================
+* loops
+*==============================================================================
+* DC closes through the inductors. The test signal enters through the
+* capacitor, and the other side of a split input is held at AC ground.
+vinj   inj     0     dc 0 ac 1
+
+* a: core loop broken at the gain stage, which every core path passes
+xa     vin 0 en vref_a vt_a iref1_a ib_a ibh_a rdy_a a_a a_a b_a b_a amp_a ampin_a nt_a nt_a nh_a nh_a vg_a vg_a  pac_bgr_main
+lbrm   amp_a   ampin_a  1e9
+cbrm   inj     ampin_a  1
+* gain stage gate moved off the amplifier output
+cgm    amp_a   0      60f
+
+* b: core loop broken at the amplifier inputs, with the tail bias held too,
+* since the tail mirror closes a second path from the gain stage
+xb     vin 0 en vref_b vt_b iref1_b ib_b ibh_b rdy_b a_b ain_b b_b bin_b amp_b amp_b nt_b nt_b nh_b nh_b vg_b vgt_b  pac_bgr_main
+lbra   a_b     ain_b  1e9
+cbra   ain_b   0      1
+lbrb   b_b     bin_b  1e9
+cbrb   inj     bin_b  1
+lbrt   vg_b    vgt_b  1e9
+cbrt   vgt_b   0      1
+* amplifier and tail gates moved off A, B and the mirror gate
+cga    a_b     0      25f
+cgb    b_b     0      25f
+cgt    vg_b    0      80f
+
+* c: both V-to-I loops broken at their amplifier inputs
+xc     vin 0 en vref_c vt_c iref1_c ib_c ibh_c rdy_c a_c a_c b_c b_c amp_c amp_c nt_c ntin_c nh_c nhin_c vg_c vg_c  pac_bgr_main
+lbrv   nt_c    ntin_c  1e9
+cbrv   inj     ntin_c  1
+lbrh   nh_c    nhin_c  1e9
+cbrh   inj     nhin_c  1
+cgv    nt_c    0      25f
+cgh    nh_c    0      25f
+
+*==============================================================================
+* loads, one set per instance
+*==============================================================================
+.subckt pm_bgr_load vin vgh vref vt iref1 ib ibh
+* pac_integ K1 mirror diode, two units
+xlr1   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+xlr2   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+* pac_sink bias diode and its switch
+xlb    lbd    lbd    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1    ad=5.8   as=5.8   pd=40.58   ps=40.58
+xlbs   ib     0      lbd  vin  sky130_fd_pr__pfet_g5v0d10v5  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58    ps=8.58
+* pac_ls resistor string, replica and cascode
+xlhr   vgh    lhr    0    sky130_fd_pr__res_high_po_0p35  l=5152
+xlhp   lhd    lhd    lhr  lhr  sky130_fd_pr__pfet_g5v0d10v5  w=160 l=0.5  ad=46.4  as=46.4  pd=320.58  ps=320.58
+xlhc   lhd    vin    ibh  0    sky130_fd_pr__nfet_g5v0d10v5  w=4   l=1    ad=1.16  as=1.16  pd=8.58    ps=8.58
+* gate and wire loads
+cvref  vref   0      0.2p
+cvt    vt     0      0.3p
+ciref1 iref1  0      30f
+cib    ib     0      60f
+cibh   ibh    0      60f
+.ends pm_bgr_load
+
+xla    vin vgh vref_a vt_a iref1_a ib_a ibh_a  pm_bgr_load
+xlb    vin vgh vref_b vt_b iref1_b ib_b ibh_b  pm_bgr_load
+xlc    vin vgh vref_c vt_c iref1_c ib_c ibh_c  pm_bgr_load
+
+* whole block, loop closed
+xd     vin 0 en vref_d vt_d iref1_d ib_d ibh_d rdy_d  pac_bgr
+xld    vin vgh vref_d vt_d iref1_d ib_d ibh_d  pm_bgr_load
+
+.ac dec 20 1 1g
+.control
+run
+let loopgain_a = -v(amp_a)/v(ampin_a)
+let loopgain_b = -(v(b_b) - v(a_b))/(v(bin_b) - v(ain_b))
+
+*------------------------------------------------------------------------------
+* V-to-I margins
+*------------------------------------------------------------------------------
+let lg_t = -v(nt_c)/v(ntin_c)
+let lg_h = -v(nh_c)/v(nhin_c)
+let mag_t = mag(lg_t)
+let mag_h = mag(lg_h)
+let ph_t = cph(lg_t)*180/pi
+let ph_h = cph(lg_h)*180/pi
+meas ac fc_t when mag_t=1 fall=1
+meas ac fc_h when mag_h=1 fall=1
+meas ac pc_t find ph_t at=fc_t
+meas ac pc_h find ph_h at=fc_h
+let pm_iref1_deg = 180 + pc_t
+let pm_ibh_deg = 180 + pc_h
+echo "pm_iref1_deg = $&pm_iref1_deg"
+echo "pm_ibh_deg = $&pm_ibh_deg"
+.endc
+.include benches/meas/pm.ctl
+.end
