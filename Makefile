@@ -19,15 +19,21 @@ test: meas-test stress-check signoff
 meas-test:
 	tclsh tests/run_meas.tcl
 
-# the generated stress lines must match the netlists
+# generated stress lines, one file a bench, must match the netlists
+STRESS := function ls out
+
 stress-check:
 	@mkdir -p build
-	tclsh benches/meas/stress_gen.tcl > build/stress.ctl.new
-	cmp build/stress.ctl.new benches/meas/stress.ctl
+	@for bench in $(STRESS); do \
+	  tclsh benches/meas/stress_gen.tcl benches/$$bench.sp > build/stress_$$bench.ctl.new || exit 1; \
+	  cmp build/stress_$$bench.ctl.new benches/meas/stress_$$bench.ctl || exit 1; \
+	done
 
 # rewrites the generated stress lines after a netlist change
 stress-ctl:
-	tclsh benches/meas/stress_gen.tcl > benches/meas/stress.ctl
+	@for bench in $(STRESS); do \
+	  tclsh benches/meas/stress_gen.tcl benches/$$bench.sp > benches/meas/stress_$$bench.ctl || exit 1; \
+	done
 
 signoff:
 	@mkdir -p build

@@ -60,5 +60,5 @@ let ready = ready + 0.2u
 compose fall_from values 61.5u 81.5u 121.5u 126.5u $&ready
 .endc
 .include benches/meas/function.ctl
-.include benches/meas/stress.ctl
+.include benches/meas/stress_function.ctl
 .end

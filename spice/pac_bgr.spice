@@ -136,7 +136,9 @@ xrt    nt   gnd  gnd  sky130_fd_pr__res_generic_nd  w=0.5  l=10343
 
 * IBH = VREF/R_H
 xvh    vin  gnd  vg  enn  vref  ibh    nh  nh_in  pac_bgr_vti
-xrh    nh   gnd  gnd  sky130_fd_pr__res_high_po_0p35  l=602
+* two units of the shifter's 301 um segment, so its level is a count ratio
+xrh1   nh   nh1  gnd  sky130_fd_pr__res_high_po_0p35  l=301
+xrh2   nh1  gnd  gnd  sky130_fd_pr__res_high_po_0p35  l=301
 
 * IB mirror, 4 units out
 xmb1  nbd  vg   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
