@@ -13,7 +13,7 @@ ren     en_s    en    1k
 vvflk   vflk_s  0     {vdd}
 rvflk   vflk_s  vflk  1k
 
-.tran 5n 60u
+.tran 20n 60u
 .control
 run
 let sd_from = 45u

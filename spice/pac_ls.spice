@@ -127,6 +127,11 @@ xkeepon    pull_on    pull_off   vgh        vgh        sky130_fd_pr__pfet_g5v0d1
 xkeepoff   pull_off   pull_on    vgh        vgh        sky130_fd_pr__pfet_g5v0d10v5  w=1     l=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
 * power-up bias toward GP high
 xpullcap   pull_on    vgh        sky130_fd_pr__cap_mim_m3_1  w=5   l=5
+* The cascodes stop conducting one threshold above VGHC, after which the low
+* side has no driver and leaks down over microseconds. Diodes to VGHC stop it
+* before the latch gates exceed 5.5 V. Deep n-well, p-well on VGHC.
+xclampon   vghc       vghc       pull_on    vghc       sky130_fd_pr__nfet_g5v0d10v5  w=1     l=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+xclampoff  vghc       vghc       pull_off   vghc       sky130_fd_pr__nfet_g5v0d10v5  w=1     l=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * Latch between VGH and VGHC restores the full swing. Its NMOS sit in deep
 * n-well with their p-well on VGHC.

@@ -5265,6 +5265,42 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xls.xkeepoff
 end
+* xdut.xls.xclampon
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.pull_on))
+let st_gd = abs(v(xdut.vghc) - v(xdut.vghc))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xclampon
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.pull_on)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xclampon
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.pull_on)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xclampon
+end
+* xdut.xls.xclampoff
+let st_gs = abs(v(xdut.vghc) - v(xdut.xls.pull_off))
+let st_gd = abs(v(xdut.vghc) - v(xdut.vghc))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xls.xclampoff
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.pull_off)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xls.xclampoff
+end
+let st_x = vecmax(abs(v(xdut.vghc) - v(xdut.xls.pull_off)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xls.xclampoff
+end
 * xdut.xls.xlvon
 let st_gs = abs(v(xdut.xls.pull_on) - v(vgh))
 let st_gd = abs(v(xdut.xls.pull_on) - v(xdut.xls.level_on))
@@ -9819,7 +9855,7 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xlogic.xoa.xmn
 end
-echo "stress: 545 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
+echo "stress: 547 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
 echo "vg_max_v = $&st_vg"
 echo "vds_max_v = $&st_vds"
 echo "vbs_max_v = $&st_vbs"

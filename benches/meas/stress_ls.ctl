@@ -1287,6 +1287,42 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xls.xkeepoff
 end
+* xls.xclampon
+let st_gs = abs(v(vghc) - v(xls.pull_on))
+let st_gd = abs(v(vghc) - v(vghc))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xls.xclampon
+end
+let st_x = vecmax(abs(v(vghc) - v(xls.pull_on)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xls.xclampon
+end
+let st_x = vecmax(abs(v(vghc) - v(xls.pull_on)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xls.xclampon
+end
+* xls.xclampoff
+let st_gs = abs(v(vghc) - v(xls.pull_off))
+let st_gd = abs(v(vghc) - v(vghc))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xls.xclampoff
+end
+let st_x = vecmax(abs(v(vghc) - v(xls.pull_off)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xls.xclampoff
+end
+let st_x = vecmax(abs(v(vghc) - v(xls.pull_off)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xls.xclampoff
+end
 * xls.xlvon
 let st_gs = abs(v(xls.pull_on) - v(vgh_ls))
 let st_gd = abs(v(xls.pull_on) - v(xls.level_on))
@@ -2817,7 +2853,7 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xout.xcr
 end
-echo "stress: 156 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
+echo "stress: 158 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
 echo "vg_max_v = $&st_vg"
 echo "vds_max_v = $&st_vds"
 echo "vbs_max_v = $&st_vbs"
