@@ -5,6 +5,10 @@
 * the times at which VGHM must sit at that level within 0.3 V, and fall_from,
 * a time before each fall whose slope must lie within 3.75 V/us to 6.25 V/us.
 .control
+* Each probe fails on a missing vector, and then no figure is printed.
+let fn_probe_top = v(vghm)[0] + v(vgh)[0] + v(vadd)[0] + v(vin)[0]
+let fn_probe_dut = v(xdut.gp)[0] + v(xdut.sink)[0] + v(xdut.hold)[0]
+let fn_probe = (fn_probe_top + fn_probe_dut)*0
 let fn_bad = 0
 let fn_points = length(time)
 
@@ -58,9 +62,10 @@ end
 
 * undershoot below VADD while the sink or the hold switch acts
 let fn_acting = (v(xdut.sink) gt v(vin)/2) or (v(xdut.hold) gt v(vin)/2)
-let undershoot_v = vecmax((v(vadd) - v(vghm))*fn_acting)
-let gp_drive_min_v = fn_drive
-let ok = fn_bad eq 0
+let fn_under = vecmax((v(vadd) - v(vghm))*fn_acting)
+let undershoot_v = (fn_under + abs(fn_under))/2 + fn_probe
+let gp_drive_min_v = fn_drive + fn_probe
+let ok = (fn_bad eq 0) + fn_probe
 echo "ok = $&ok"
 echo "gp_drive_min_v = $&gp_drive_min_v"
 echo "undershoot_v = $&undershoot_v"
