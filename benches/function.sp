@@ -24,7 +24,7 @@ cvadd   vadd    0   1u
 * inputs through 1 kohm, 10 ns edges
 *------------------------------------------------------------------------------
 ven     en_s    0   pwl 0 0  22u 0  22.01u {vdd}  122.5u {vdd}  122.51u 0
-+                       145u 0  145.01u {vdd}  185u {vdd}  185.01u 0  225u 0  225.01u {vdd}
++                       145u 0  145.01u {vdd}  178u {vdd}  178.01u 0  225u 0  225.01u {vdd}
 ren     en_s    en  1k
 * two full periods, a 1 us low pulse, a rise during the fall, a 40 ns high
 * pulse during hold, a fall cut by Enable, and Enable rising with VFLK low
@@ -53,8 +53,8 @@ run
 * A level 1.2 us after a VFLK falling edge is still VGH, since the delay's
 * own row holds it above 1.5 us.
 compose chk_t values 21u 38u 41.2u 46u 55u 61.2u 66u 75u 79u 83u 94u 104.5u
-+ 106.2u 109.5u 115u 121.2u 140u 172u 178u 184u 200u 208u 218u 248u
-compose chk_level values 0 2 2 1 2 2 1 2 2 2 2 1 2 1 2 2 0 1 2 2 0 0 0 2
++ 106.2u 109.5u 115u 121.2u 140u 172u 177.5u 189u 200u 208u 218u 248u
+compose chk_level values 0 2 2 1 2 2 1 2 2 2 2 1 2 1 2 2 0 1 2 0 0 0 0 2
 
 * the fall after Enable rises with VFLK low starts from the first VGH level
 let ready = vecmin(time + (1 - ((time ge 145u) and (v(vghm) gt v(vgh) - 0.3))))

@@ -156,8 +156,11 @@ xup        gp         gate_on    vgh        vgh        sky130_fd_pr__pfet_g5v0d1
 xhold      gp         gate_on    vghc       vghc       sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 
 * Fast path to ground takes most of the gate charge off the rail. Its
-* cascode cuts off one threshold above VGHC, where xhold takes over.
-xfastc     fast       vghc       gp         vgh        sky130_fd_pr__pfet_g5v0d10v5  w=40    l=0.5  ad=11.6   as=11.6   pd=80.58   ps=80.58
+* cascode cuts off one threshold above VGHC, where xhold takes over. The
+* cascode's gate follows gate_off, so with psw low it turns off and GP's VGH
+* never reaches the NMOS below (a gate on VGHC passed it on, 6.8 V over the
+* NMOS cascode's gate).
+xfastc     fast       gate_off   gp         vgh        sky130_fd_pr__pfet_g5v0d10v5  w=40    l=0.5  ad=11.6   as=11.6   pd=80.58   ps=80.58
 xfastn     fast       rail       fast_low   gnd        sky130_fd_pr__nfet_g5v0d10v5  w=16    l=0.5  ad=4.64   as=4.64   pd=32.58   ps=32.58
 xfast      fast_low   psw        gnd        gnd        sky130_fd_pr__nfet_g5v0d10v5  w=16    l=0.5  ad=4.64   as=4.64   pd=32.58   ps=32.58
 .ends

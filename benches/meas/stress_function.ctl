@@ -5482,8 +5482,8 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xls.xhold
 end
 * xdut.xls.xfastc
-let st_gs = abs(v(xdut.vghc) - v(xdut.gp))
-let st_gd = abs(v(xdut.vghc) - v(xdut.xls.fast))
+let st_gs = abs(v(xdut.xls.gate_off) - v(xdut.gp))
+let st_gd = abs(v(xdut.xls.gate_off) - v(xdut.xls.fast))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x

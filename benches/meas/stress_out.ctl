@@ -1504,8 +1504,8 @@ if st_x > st_vbs
   set st_vbs_dev = xls.xhold
 end
 * xls.xfastc
-let st_gs = abs(v(vghc) - v(gp))
-let st_gd = abs(v(vghc) - v(xls.fast))
+let st_gs = abs(v(xls.gate_off) - v(gp))
+let st_gd = abs(v(xls.gate_off) - v(xls.fast))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
