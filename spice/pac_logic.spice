@@ -41,7 +41,9 @@ xldn    dln     dset    dl      vin gnd  pac_logic_nor2
 * state requests
 *------------------------------------------------------------------------------
 xrqp    reqp    actb    tl      vin gnd  pac_logic_nor2
-xrqs    reqs    tln     dl      vin gnd  pac_logic_nor2
+* DONE_L falls as TRIP_L rises on a reset, so its input takes the VIN side
+* of the stack and ties the middle node to VIN while the two switch.
+xrqs    reqs    dl      tln     vin gnd  pac_logic_nor2
 xrqh    reqh    dln     tln     vin gnd  pac_logic_nor2
 
 xnrun   runi    actb    vf      tl      vin gnd  pac_logic_nor3

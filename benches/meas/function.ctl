@@ -61,7 +61,8 @@ while k < length(fall_from)
 end
 
 * undershoot below VADD while the sink or the hold switch acts
-let fn_acting = (v(xdut.sink) gt v(vin)/2) or (v(xdut.hold) gt v(vin)/2)
+* Logic levels count only while VIN is up.
+let fn_acting = (v(vin) gt 1) and ((v(xdut.sink) gt v(vin)/2) or (v(xdut.hold) gt v(vin)/2))
 let fn_under = vecmax((v(vadd) - v(vghm))*fn_acting)
 let undershoot_v = (fn_under + abs(fn_under))/2 + fn_probe
 let gp_drive_min_v = fn_drive + fn_probe

@@ -7948,8 +7948,8 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xlogic.xrqp.xmnb
 end
 * xdut.xlogic.xrqs.xmpa
-let st_gs = abs(v(xdut.xlogic.tln) - v(vin))
-let st_gd = abs(v(xdut.xlogic.tln) - v(xdut.xlogic.xrqs.mid))
+let st_gs = abs(v(xdut.xlogic.dl) - v(vin))
+let st_gd = abs(v(xdut.xlogic.dl) - v(xdut.xlogic.xrqs.mid))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
@@ -7966,8 +7966,8 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xlogic.xrqs.xmpa
 end
 * xdut.xlogic.xrqs.xmpb
-let st_gs = abs(v(xdut.xlogic.dl) - v(xdut.xlogic.xrqs.mid))
-let st_gd = abs(v(xdut.xlogic.dl) - v(xdut.xlogic.reqs))
+let st_gs = abs(v(xdut.xlogic.tln) - v(xdut.xlogic.xrqs.mid))
+let st_gd = abs(v(xdut.xlogic.tln) - v(xdut.xlogic.reqs))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
@@ -7984,8 +7984,8 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xlogic.xrqs.xmpb
 end
 * xdut.xlogic.xrqs.xmna
-let st_gs = abs(v(xdut.xlogic.tln) - 0)
-let st_gd = abs(v(xdut.xlogic.tln) - v(xdut.xlogic.reqs))
+let st_gs = abs(v(xdut.xlogic.dl) - 0)
+let st_gd = abs(v(xdut.xlogic.dl) - v(xdut.xlogic.reqs))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
@@ -8002,8 +8002,8 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xlogic.xrqs.xmna
 end
 * xdut.xlogic.xrqs.xmnb
-let st_gs = abs(v(xdut.xlogic.dl) - 0)
-let st_gd = abs(v(xdut.xlogic.dl) - v(xdut.xlogic.reqs))
+let st_gs = abs(v(xdut.xlogic.tln) - 0)
+let st_gd = abs(v(xdut.xlogic.tln) - v(xdut.xlogic.reqs))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
