@@ -44,7 +44,7 @@ rvflk   vflk_s  vflk 1k
 xdut    vin vadd vgh 0 en vflk vghm  pac_gpm
 cload   vghm    0   1n
 
-.tran 20n 250u
+.tran 5n 250u
 .control
 set num_threads=1
 run

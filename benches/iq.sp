@@ -12,7 +12,7 @@ ren     en_s    en    1k
 vvflk   vflk_s  0     pwl 0 {vdd}  35u {vdd}  35.01u 0
 rvflk   vflk_s  vflk  1k
 
-.tran 20n 50u
+.tran 10n 50u
 .control
 run
 let iq_from1 = 29u

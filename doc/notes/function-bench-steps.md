@@ -1,12 +1,18 @@
-# Function bench: run time
+# Function bench: run time and step size
 
 ## 1 Failure
 
 The function bench took 4.5 minutes at tt on one thread, against its 120 s budget. Its transient
 step of 2 ns also set the largest internal step, so 280 us of sequence gave 140,000 time points.
 
+The sequence was then compressed to 250 us and the step raised to 20 ns, which ran in about 90 s
+at tt. At fast_hot that run showed the hold switch closing 7 ns after the sink turned on, and the
+fall then went through M_H. The same deck cut to 41.3 us gave the correct sequence with steps of
+2 ns or 5 ns, and also with 20 ns and trtol = 1, so the DONE_L latch had flipped on a step of 6 ns
+across the sink's turn-on, not in the circuit.
+
 ## 2 Fix
 
-The sequence was compressed to 250 us and the step raised to 20 ns, which still lets ngspice take
-small steps at every edge. On the delay bench at tt the delay read 1.357 us, 1.361 us and 1.344 us
-with steps of 5 ns, 10 ns and 20 ns (schematic). The function bench at tt now runs in about 90 s.
+The function bench runs at a 5 ns step, which costs about 50 s for the first 41.3 us at fast_hot.
+The whole 250 us sequence runs over the 120 s budget on one thread. This miss is listed in the
+closing note of the work, not waived.
