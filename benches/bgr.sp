@@ -24,10 +24,16 @@ xdut   vin  0  en  vref  vt  iref1  ib  ibh  rdy  pac_bgr
 *==============================================================================
 * loads
 *==============================================================================
-* pac_integ K1 mirror diode, two units
+* pac_integ K1 mirror diode, eight units
 vmr    vin   lr    0
 xlr1   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
 xlr2   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+xlr3   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+xlr4   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+xlr5   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+xlr6   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+xlr7   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+xlr8   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
 vmr2   lrd   iref1  0
 
 * pac_sink bias diode and its switch, amplifier enabled
@@ -42,8 +48,8 @@ xlhp   lhd   lhd   lhr  lhr  sky130_fd_pr__pfet_g5v0d10v5  w=160 l=0.5  ad=46.4 
 xlhc   lhd   vin   lhs  0    sky130_fd_pr__nfet_g5v0d10v5  w=4   l=1    ad=1.16  as=1.16  pd=8.58    ps=8.58
 vmh    lhs   ibh   0
 
-* gate and wire loads
-cvref  vref  0     0.2p
+* gate and wire loads, VREF with the comparator pair
+cvref  vref  0     0.65p
 cvt    vt    0     0.3p
 ciref1 iref1 0     30f
 cib    ib    0     60f

@@ -17,13 +17,13 @@ vsense  vin     vin_dut 0
 *------------------------------------------------------------------------------
 * bias stand-ins for pac_bgr
 *------------------------------------------------------------------------------
-* IREF1 is an ideal 0.25 uA sink and VREF an ideal 0.6 V source. A second
-* copy of the block sees VREF behind 1.2 Mohm, the bandgap's own output
-* resistance (R3 against both R5 halves), to show what the comparator's input
-* pair does to an undriven VREF.
-iref1   iref1   0       0.25u
+* IREF1 is an ideal 1.0 uA sink and VREF an ideal 0.6 V source. A second
+* copy of the block sees VREF behind 1.2 Mohm, the resistance of the bandgap
+* core's VREF node (R3 against both R5 halves), to show what the comparator's
+* input pair does to an unbuffered VREF.
+iref1   iref1   0       1u
 vref    vref    0       0.6
-iref1r  iref1r  0       0.25u
+iref1r  iref1r  0       1u
 vref_s  vref_0  0       0.6
 rvref   vref_0  vrefr   1.2meg
 

@@ -109,33 +109,95 @@ xmso  drv   enn    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5  ad=0.2
 .ends pac_bgr_vti
 
 *==============================================================================
+* unity-gain buffer with a common-source NMOS output
+*==============================================================================
+* The comparator pushes VREF up when it turns on and while its tail follows
+* the ramp, so the output stage is an NMOS that sinks on demand, with only its
+* mirror units sourcing. The Miller capacitor carries a fast kick straight to
+* the NMOS gate.
+.subckt pac_bgr_buf vin gnd vb enp inp out fb_in
+
+xmt1  tail  vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmt2  tail  vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* pair wells on VIN, so a moving tail couples nothing into inp
+xmpa  ld    fb_in  tail  vin   sky130_fd_pr__pfet_g5v0d10v5  w=8  l=4   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmpb  n2    inp    tail  vin   sky130_fd_pr__pfet_g5v0d10v5  w=8  l=4   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmla  ld    ld     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=4  l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmlb  n2    ld     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=4  l=8   ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* output, at the load's current density for no systematic offset
+xmo1  out   vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmo2  out   vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmo3  out   vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmo4  out   vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmn   out   n2     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=4  l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* Miller capacitor, zero resistor above 1/gm of the output at 105 C
+xrz   out   oz     gnd   sky130_fd_pr__res_high_po_0p35  l=275
+xcc   oz    n2     sky130_fd_pr__cap_mim_m3_1  w=16  l=16
+
+* off: output NMOS held on, so the port rests at GND
+xmsh  n2    enp    vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+.ends pac_bgr_buf
+
+*==============================================================================
+* unity-gain buffer with a source-follower output
+*==============================================================================
+* SINK switching on pulls the sink amplifier's input down, and the follower
+* returns that charge at once. Upward kicks, when the amplifier turns on, go
+* out through the 0.5 uA sink, which has the delay to do it.
+.subckt pac_bgr_follower vin gnd vb nb enn inp out fb_in
+
+xmt1  tail  vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmt2  tail  vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmpa  ld    inp    tail  vin   sky130_fd_pr__pfet_g5v0d10v5  w=8   l=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmpb  drv   fb_in  tail  vin   sky130_fd_pr__pfet_g5v0d10v5  w=8   l=4    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmla  ld    ld     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=8    ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmlb  drv   ld     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=8    ad=1.16  as=1.16  pd=8.58   ps=8.58
+* kept small, since the tail slews it up to the follower gate at start-up
+xcc   drv   gnd    sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+
+* follower and sink, four IB units
+xmf   vin   drv    out   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=10  l=1    ad=2.9   as=2.9   pd=20.58  ps=20.58
+xms1  out   nb     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=10   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xms2  out   nb     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=10   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xms3  out   nb     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=10   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xms4  out   nb     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=10   ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+xmso  drv   enn    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+.ends pac_bgr_follower
+
+*==============================================================================
 * pac_bgr with its loops brought out
 *==============================================================================
-.subckt pac_bgr_main vin gnd en vref vt iref1 ib ibh rdy a a_in b b_in amp amp_in nt nt_in nh nh_in vg vgt
+.subckt pac_bgr_main vin gnd en vref vt iref1 ib ibh rdy a a_in b b_in amp amp_in nt nt_in nh nh_in vg vgt vref_in vt_in
 
 * enable buffer
 xien   enn  en   vin  gnd  pac_bgr_inv
 xiep   enp  enn  vin  gnd  pac_bgr_inv
 
 * core
-xcore  vin  gnd  enp  enn  vg  vgt  vref  a  a_in  b  b_in  amp  amp_in  cz  pac_bgr_core
+xcore  vin  gnd  enp  enn  vg  vgt  vref_core  a  a_in  b  b_in  amp  amp_in  cz  pac_bgr_core
 
 *------------------------------------------------------------------------------
 * V', I_REF1, IBH and IB
 *------------------------------------------------------------------------------
 * V' leg
-xmv1  vt  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmv2  vt  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmv3  vt  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmv4  vt  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xr4   vt  gnd  gnd  sky130_fd_pr__res_high_po_0p35  l=2512
+xmv1  vt_core  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv2  vt_core  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv3  vt_core  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv4  vt_core  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xr4   vt_core  gnd  gnd  sky130_fd_pr__res_high_po_0p35  l=2512
 
 * I_REF1 = V'/R_T, R_T n+ diffusion
-xvt    vin  gnd  vg  enn  vt    iref1  nt  nt_in  pac_bgr_vti
-xrt    nt   gnd  gnd  sky130_fd_pr__res_generic_nd  w=0.5  l=10343
+* R_T's junction to the substrate leaks about 3 nA per mm of length at 105 C.
+* At 1 uA R_T is short enough to keep that near 1% of I_REF1.
+xvt    vin  gnd  vg  enn  vt_core  iref1  nt  nt_in  pac_bgr_vti
+xrt    nt   gnd  gnd  sky130_fd_pr__res_generic_nd  w=0.5  l=2701
 
 * IBH = VREF/R_H
-xvh    vin  gnd  vg  enn  vref  ibh    nh  nh_in  pac_bgr_vti
+xvh    vin  gnd  vg  enn  vref_core  ibh    nh  nh_in  pac_bgr_vti
 * two units of the shifter's 301 um segment, so its level is a count ratio
 xrh1   nh   nh1  gnd  sky130_fd_pr__res_high_po_0p35  l=301
 xrh2   nh1  gnd  gnd  sky130_fd_pr__res_high_po_0p35  l=301
@@ -148,6 +210,17 @@ xmo1  ib   nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0
 xmo2  ib   nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmo3  ib   nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmo4  ib   nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+*------------------------------------------------------------------------------
+* VREF and VT buffers
+*------------------------------------------------------------------------------
+* The comparator and the sink amplifier take VREF and VT from buffers, so the
+* charge that their input pairs move when they switch never reaches the core
+* nodes. V' itself feeds the I_REF1 converter directly. The buffers hang on
+* the core mirror gate, because a separate rail fed from IB comes up too late
+* at slow_cold for VREF to settle by 20 us.
+xbr   vin  gnd  vg  enp  vref_core  vref  vref_in  pac_bgr_buf
+xbt   vin  gnd  vg  nbd  enn  vt_core  vt  vt_in  pac_bgr_follower
 
 *------------------------------------------------------------------------------
 * start-up
@@ -263,5 +336,5 @@ xird  rdy  rdyb  vin  gnd  pac_bgr_inv
 * pac_bgr
 *==============================================================================
 .subckt pac_bgr vin gnd en vref vt iref1 ib ibh rdy
-xmain  vin gnd en vref vt iref1 ib ibh rdy a a b b amp amp nt nt nh nh vg vg  pac_bgr_main
+xmain  vin gnd en vref vt iref1 ib ibh rdy a a b b amp amp nt nt nh nh vg vg vref vt  pac_bgr_main
 .ends pac_bgr

@@ -6,11 +6,18 @@
 *------------------------------------------------------------------------------
 * K1 mirror
 *------------------------------------------------------------------------------
-* 2 diode units against 8 ramp units, so K1 = 4 and 1.0 uA charges C_E.
-* L = 16 puts each unit near 0.3 V overdrive at 0.125 uA, where Vt mismatch
-* costs least, and keeps the ratio within 1% as the ramp moves Vds by 0.6 V.
+* 8 diode units against 8 ramp units, so K1 = 1 and I_REF1 (about 1 uA)
+* charges C_E. L = 16 puts each unit near 0.3 V overdrive at 0.125 uA, where
+* Vt mismatch costs least, and keeps the ratio within 1% as the ramp moves Vds
+* by 0.6 V.
 xmd1    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmd2    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmd3    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmd4    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmd5    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmd6    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmd7    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmd8    iref1   iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmk1    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmk2    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmk3    mirror  iref1   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -80,10 +87,27 @@ xihold  holdb   hold    vin     gnd     pac_integ_inv
 * disabled state reads ramp below VREF
 xmoffa  na      cmpb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmoff1  out1    holdb   gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmoff2  out2    cmp_en  vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmoff2  out2    release vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* output
+* TRIP release
+* TRIP itself ends CMP_EN through TRIP_L in pac_logic. Cleared with CMP_EN,
+* TRIP would last only a few ns. A keeper holds OUT2 low once TRIP is high,
+* and OUT2 is released about 100 ns after CMP_EN falls, so TRIP keeps TRIP_L
+* set until the logic has settled.
+xmrlp   relay   cmpb    vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmrln   relay   cmpb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xcrel   relay   gnd     sky130_fd_pr__cap_mim_m3_1  w=12  l=12
+xirel1  relayb  relay   vin     gnd     pac_integ_inv
+xirel2  release relayb  vin     gnd     pac_integ_inv
+
+* output and keeper
+* The keeper gives the output stage some hysteresis. The 0.1 pF load stretches
+* TRIP's edge to a few ns. Without it ngspice crosses the whole path from TRIP
+* to CMP_EN in one 5 ns step, and the trapezoidal rule then rings TRIP_L back
+* to reset (fast_hot, delay testbench).
 xiout   trip    out2    vin     gnd     pac_integ_inv
+xmkeep  out2    trip    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42
+xctrip  trip    gnd     sky130_fd_pr__cap_mim_m3_1  w=7  l=7
 .ends pac_integ
 
 *------------------------------------------------------------------------------

@@ -155,13 +155,13 @@ if st_x > st_vbs
 end
 * xdut.xbgr.xmain.xcore.xm3a
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
-let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vref))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.vref_core))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xcore.xm3a
 end
-let st_x = vecmax(abs(v(xdut.vref) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.vref_core) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xcore.xm3a
@@ -173,13 +173,13 @@ if st_x > st_vbs
 end
 * xdut.xbgr.xmain.xcore.xm3b
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
-let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vref))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.vref_core))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xcore.xm3b
 end
-let st_x = vecmax(abs(v(xdut.vref) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.vref_core) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xcore.xm3b
@@ -191,13 +191,13 @@ if st_x > st_vbs
 end
 * xdut.xbgr.xmain.xcore.xm3c
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
-let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vref))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.vref_core))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xcore.xm3c
 end
-let st_x = vecmax(abs(v(xdut.vref) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.vref_core) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xcore.xm3c
@@ -209,13 +209,13 @@ if st_x > st_vbs
 end
 * xdut.xbgr.xmain.xcore.xm3d
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
-let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vref))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.vref_core))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xcore.xm3d
 end
-let st_x = vecmax(abs(v(xdut.vref) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.vref_core) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xcore.xm3d
@@ -227,13 +227,13 @@ if st_x > st_vbs
 end
 * xdut.xbgr.xmain.xcore.xm3e
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
-let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vref))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.vref_core))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xcore.xm3e
 end
-let st_x = vecmax(abs(v(xdut.vref) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.vref_core) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xcore.xm3e
@@ -479,13 +479,13 @@ if st_x > st_vbs
 end
 * xdut.xbgr.xmain.xmv1
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
-let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vt))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.vt_core))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xmv1
 end
-let st_x = vecmax(abs(v(xdut.vt) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.vt_core) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xmv1
@@ -497,13 +497,13 @@ if st_x > st_vbs
 end
 * xdut.xbgr.xmain.xmv2
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
-let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vt))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.vt_core))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xmv2
 end
-let st_x = vecmax(abs(v(xdut.vt) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.vt_core) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xmv2
@@ -515,13 +515,13 @@ if st_x > st_vbs
 end
 * xdut.xbgr.xmain.xmv3
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
-let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vt))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.vt_core))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xmv3
 end
-let st_x = vecmax(abs(v(xdut.vt) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.vt_core) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xmv3
@@ -533,13 +533,13 @@ if st_x > st_vbs
 end
 * xdut.xbgr.xmain.xmv4
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
-let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vt))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.vt_core))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xmv4
 end
-let st_x = vecmax(abs(v(xdut.vt) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.vt_core) - v(vin)))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xmv4
@@ -586,8 +586,8 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xbgr.xmain.xvt.xmt2
 end
 * xdut.xbgr.xmain.xvt.xmpa
-let st_gs = abs(v(xdut.vt) - v(xdut.xbgr.xmain.xvt.tail))
-let st_gd = abs(v(xdut.vt) - v(xdut.xbgr.xmain.xvt.ld))
+let st_gs = abs(v(xdut.xbgr.xmain.vt_core) - v(xdut.xbgr.xmain.xvt.tail))
+let st_gd = abs(v(xdut.xbgr.xmain.vt_core) - v(xdut.xbgr.xmain.xvt.ld))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
@@ -730,8 +730,8 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xbgr.xmain.xvh.xmt2
 end
 * xdut.xbgr.xmain.xvh.xmpa
-let st_gs = abs(v(xdut.vref) - v(xdut.xbgr.xmain.xvh.tail))
-let st_gd = abs(v(xdut.vref) - v(xdut.xbgr.xmain.xvh.ld))
+let st_gs = abs(v(xdut.xbgr.xmain.vref_core) - v(xdut.xbgr.xmain.xvh.tail))
+let st_gd = abs(v(xdut.xbgr.xmain.vref_core) - v(xdut.xbgr.xmain.xvh.ld))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
@@ -962,6 +962,438 @@ let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xbgr.xmain.xmo4
+end
+* xdut.xbgr.xmain.xbr.xmt1
+let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.xbr.tail))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmt1
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbr.tail) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmt1
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmt1
+end
+* xdut.xbgr.xmain.xbr.xmt2
+let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.xbr.tail))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmt2
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbr.tail) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmt2
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmt2
+end
+* xdut.xbgr.xmain.xbr.xmpa
+let st_gs = abs(v(xdut.vref) - v(xdut.xbgr.xmain.xbr.tail))
+let st_gd = abs(v(xdut.vref) - v(xdut.xbgr.xmain.xbr.ld))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmpa
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbr.ld) - v(xdut.xbgr.xmain.xbr.tail)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmpa
+end
+let st_x = vecmax(abs(v(vin) - v(xdut.xbgr.xmain.xbr.tail)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmpa
+end
+* xdut.xbgr.xmain.xbr.xmpb
+let st_gs = abs(v(xdut.xbgr.xmain.vref_core) - v(xdut.xbgr.xmain.xbr.tail))
+let st_gd = abs(v(xdut.xbgr.xmain.vref_core) - v(xdut.xbgr.xmain.xbr.n2))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmpb
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbr.n2) - v(xdut.xbgr.xmain.xbr.tail)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmpb
+end
+let st_x = vecmax(abs(v(vin) - v(xdut.xbgr.xmain.xbr.tail)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmpb
+end
+* xdut.xbgr.xmain.xbr.xmla
+let st_gs = abs(v(xdut.xbgr.xmain.xbr.ld) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.xbr.ld) - v(xdut.xbgr.xmain.xbr.ld))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmla
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbr.ld) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmla
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmla
+end
+* xdut.xbgr.xmain.xbr.xmlb
+let st_gs = abs(v(xdut.xbgr.xmain.xbr.ld) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.xbr.ld) - v(xdut.xbgr.xmain.xbr.n2))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmlb
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbr.n2) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmlb
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmlb
+end
+* xdut.xbgr.xmain.xbr.xmo1
+let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vref))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmo1
+end
+let st_x = vecmax(abs(v(xdut.vref) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmo1
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmo1
+end
+* xdut.xbgr.xmain.xbr.xmo2
+let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vref))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmo2
+end
+let st_x = vecmax(abs(v(xdut.vref) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmo2
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmo2
+end
+* xdut.xbgr.xmain.xbr.xmo3
+let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vref))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmo3
+end
+let st_x = vecmax(abs(v(xdut.vref) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmo3
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmo3
+end
+* xdut.xbgr.xmain.xbr.xmo4
+let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.vref))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmo4
+end
+let st_x = vecmax(abs(v(xdut.vref) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmo4
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmo4
+end
+* xdut.xbgr.xmain.xbr.xmn
+let st_gs = abs(v(xdut.xbgr.xmain.xbr.n2) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.xbr.n2) - v(xdut.vref))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmn
+end
+let st_x = vecmax(abs(v(xdut.vref) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmn
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmn
+end
+* xdut.xbgr.xmain.xbr.xmsh
+let st_gs = abs(v(xdut.xbgr.xmain.enp) - v(vin))
+let st_gd = abs(v(xdut.xbgr.xmain.enp) - v(xdut.xbgr.xmain.xbr.n2))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmsh
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbr.n2) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmsh
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmsh
+end
+* xdut.xbgr.xmain.xbt.xmt1
+let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.xbt.tail))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xmt1
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbt.tail) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xmt1
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xmt1
+end
+* xdut.xbgr.xmain.xbt.xmt2
+let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
+let st_gd = abs(v(xdut.xbgr.vg) - v(xdut.xbgr.xmain.xbt.tail))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xmt2
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbt.tail) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xmt2
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xmt2
+end
+* xdut.xbgr.xmain.xbt.xmpa
+let st_gs = abs(v(xdut.xbgr.xmain.vt_core) - v(xdut.xbgr.xmain.xbt.tail))
+let st_gd = abs(v(xdut.xbgr.xmain.vt_core) - v(xdut.xbgr.xmain.xbt.ld))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xmpa
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbt.ld) - v(xdut.xbgr.xmain.xbt.tail)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xmpa
+end
+let st_x = vecmax(abs(v(vin) - v(xdut.xbgr.xmain.xbt.tail)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xmpa
+end
+* xdut.xbgr.xmain.xbt.xmpb
+let st_gs = abs(v(xdut.vt) - v(xdut.xbgr.xmain.xbt.tail))
+let st_gd = abs(v(xdut.vt) - v(xdut.xbgr.xmain.xbt.drv))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xmpb
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbt.drv) - v(xdut.xbgr.xmain.xbt.tail)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xmpb
+end
+let st_x = vecmax(abs(v(vin) - v(xdut.xbgr.xmain.xbt.tail)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xmpb
+end
+* xdut.xbgr.xmain.xbt.xmla
+let st_gs = abs(v(xdut.xbgr.xmain.xbt.ld) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.xbt.ld) - v(xdut.xbgr.xmain.xbt.ld))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xmla
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbt.ld) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xmla
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xmla
+end
+* xdut.xbgr.xmain.xbt.xmlb
+let st_gs = abs(v(xdut.xbgr.xmain.xbt.ld) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.xbt.ld) - v(xdut.xbgr.xmain.xbt.drv))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xmlb
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbt.drv) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xmlb
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xmlb
+end
+* xdut.xbgr.xmain.xbt.xmf
+let st_gs = abs(v(xdut.xbgr.xmain.xbt.drv) - v(xdut.vt))
+let st_gd = abs(v(xdut.xbgr.xmain.xbt.drv) - v(vin))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xmf
+end
+let st_x = vecmax(abs(v(vin) - v(xdut.vt)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xmf
+end
+let st_x = vecmax(abs(0 - v(xdut.vt)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xmf
+end
+* xdut.xbgr.xmain.xbt.xms1
+let st_gs = abs(v(xdut.xbgr.xmain.nbd) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.nbd) - v(xdut.vt))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xms1
+end
+let st_x = vecmax(abs(v(xdut.vt) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xms1
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xms1
+end
+* xdut.xbgr.xmain.xbt.xms2
+let st_gs = abs(v(xdut.xbgr.xmain.nbd) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.nbd) - v(xdut.vt))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xms2
+end
+let st_x = vecmax(abs(v(xdut.vt) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xms2
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xms2
+end
+* xdut.xbgr.xmain.xbt.xms3
+let st_gs = abs(v(xdut.xbgr.xmain.nbd) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.nbd) - v(xdut.vt))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xms3
+end
+let st_x = vecmax(abs(v(xdut.vt) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xms3
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xms3
+end
+* xdut.xbgr.xmain.xbt.xms4
+let st_gs = abs(v(xdut.xbgr.xmain.nbd) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.nbd) - v(xdut.vt))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xms4
+end
+let st_x = vecmax(abs(v(xdut.vt) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xms4
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xms4
+end
+* xdut.xbgr.xmain.xbt.xmso
+let st_gs = abs(v(xdut.xbgr.xmain.enn) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.enn) - v(xdut.xbgr.xmain.xbt.drv))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbt.xmso
+end
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbt.drv) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbt.xmso
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbt.xmso
 end
 * xdut.xbgr.xmain.xmra
 let st_gs = abs(v(xdut.xbgr.xmain.enp) - v(xdut.xbgr.xmain.rs))
@@ -2367,6 +2799,114 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xinteg.xmd2
 end
+* xdut.xinteg.xmd3
+let st_gs = abs(v(xdut.iref1) - v(vin))
+let st_gd = abs(v(xdut.iref1) - v(xdut.iref1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmd3
+end
+let st_x = vecmax(abs(v(xdut.iref1) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmd3
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmd3
+end
+* xdut.xinteg.xmd4
+let st_gs = abs(v(xdut.iref1) - v(vin))
+let st_gd = abs(v(xdut.iref1) - v(xdut.iref1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmd4
+end
+let st_x = vecmax(abs(v(xdut.iref1) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmd4
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmd4
+end
+* xdut.xinteg.xmd5
+let st_gs = abs(v(xdut.iref1) - v(vin))
+let st_gd = abs(v(xdut.iref1) - v(xdut.iref1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmd5
+end
+let st_x = vecmax(abs(v(xdut.iref1) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmd5
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmd5
+end
+* xdut.xinteg.xmd6
+let st_gs = abs(v(xdut.iref1) - v(vin))
+let st_gd = abs(v(xdut.iref1) - v(xdut.iref1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmd6
+end
+let st_x = vecmax(abs(v(xdut.iref1) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmd6
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmd6
+end
+* xdut.xinteg.xmd7
+let st_gs = abs(v(xdut.iref1) - v(vin))
+let st_gd = abs(v(xdut.iref1) - v(xdut.iref1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmd7
+end
+let st_x = vecmax(abs(v(xdut.iref1) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmd7
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmd7
+end
+* xdut.xinteg.xmd8
+let st_gs = abs(v(xdut.iref1) - v(vin))
+let st_gd = abs(v(xdut.iref1) - v(xdut.iref1))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmd8
+end
+let st_x = vecmax(abs(v(xdut.iref1) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmd8
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmd8
+end
 * xdut.xinteg.xmk1
 let st_gs = abs(v(xdut.iref1) - v(vin))
 let st_gd = abs(v(xdut.iref1) - v(xdut.xinteg.mirror))
@@ -2944,8 +3484,8 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xinteg.xmoff1
 end
 * xdut.xinteg.xmoff2
-let st_gs = abs(v(xdut.cmp_en) - v(vin))
-let st_gd = abs(v(xdut.cmp_en) - v(xdut.xinteg.out2))
+let st_gs = abs(v(xdut.xinteg.release) - v(vin))
+let st_gd = abs(v(xdut.xinteg.release) - v(xdut.xinteg.out2))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
@@ -2960,6 +3500,114 @@ let st_x = vecmax(abs(v(vin) - v(vin)))
 if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xinteg.xmoff2
+end
+* xdut.xinteg.xmrlp
+let st_gs = abs(v(xdut.xinteg.cmpb) - v(vin))
+let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.relay))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmrlp
+end
+let st_x = vecmax(abs(v(xdut.xinteg.relay) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmrlp
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmrlp
+end
+* xdut.xinteg.xmrln
+let st_gs = abs(v(xdut.xinteg.cmpb) - 0)
+let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.relay))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmrln
+end
+let st_x = vecmax(abs(v(xdut.xinteg.relay) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmrln
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmrln
+end
+* xdut.xinteg.xirel1.xmp
+let st_gs = abs(v(xdut.xinteg.relay) - v(vin))
+let st_gd = abs(v(xdut.xinteg.relay) - v(xdut.xinteg.relayb))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xirel1.xmp
+end
+let st_x = vecmax(abs(v(xdut.xinteg.relayb) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xirel1.xmp
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xirel1.xmp
+end
+* xdut.xinteg.xirel1.xmn
+let st_gs = abs(v(xdut.xinteg.relay) - 0)
+let st_gd = abs(v(xdut.xinteg.relay) - v(xdut.xinteg.relayb))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xirel1.xmn
+end
+let st_x = vecmax(abs(v(xdut.xinteg.relayb) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xirel1.xmn
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xirel1.xmn
+end
+* xdut.xinteg.xirel2.xmp
+let st_gs = abs(v(xdut.xinteg.relayb) - v(vin))
+let st_gd = abs(v(xdut.xinteg.relayb) - v(xdut.xinteg.release))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xirel2.xmp
+end
+let st_x = vecmax(abs(v(xdut.xinteg.release) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xirel2.xmp
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xirel2.xmp
+end
+* xdut.xinteg.xirel2.xmn
+let st_gs = abs(v(xdut.xinteg.relayb) - 0)
+let st_gd = abs(v(xdut.xinteg.relayb) - v(xdut.xinteg.release))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xirel2.xmn
+end
+let st_x = vecmax(abs(v(xdut.xinteg.release) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xirel2.xmn
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xirel2.xmn
 end
 * xdut.xinteg.xiout.xmp
 let st_gs = abs(v(xdut.xinteg.out2) - v(vin))
@@ -2996,6 +3644,24 @@ let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xinteg.xiout.xmn
+end
+* xdut.xinteg.xmkeep
+let st_gs = abs(v(xdut.trip) - 0)
+let st_gd = abs(v(xdut.trip) - v(xdut.xinteg.out2))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmkeep
+end
+let st_x = vecmax(abs(v(xdut.xinteg.out2) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmkeep
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmkeep
 end
 * xdut.xsink.xcore.xmi1n
 let st_gs = abs(v(xdut.amp_en) - 0)
@@ -9819,7 +10485,7 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xlogic.xoa.xmn
 end
-echo "stress: 545 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
+echo "stress: 582 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
 echo "vg_max_v = $&st_vg"
 echo "vds_max_v = $&st_vds"
 echo "vbs_max_v = $&st_vbs"

@@ -1,4 +1,4 @@
-# pac_bgr: I_REF1 drift with temperature (open)
+# pac_bgr: I_REF1 drift with temperature
 
 ## 1 Failure
 
@@ -13,8 +13,17 @@ at 105 C at the fast corner. The kit models res_generic_nd with two p-well diode
 at 105 C the diode at the upper end leaks about 30 nA, 12% of I_REF1. Both converters also read
 about 6 mV (1%) low at fast_hot, which is the systematic offset of their NMOS load mirror.
 
-## 3 Status
+## 3 Fix
 
-Not fixed. R_T's area sets the leakage, and a narrower or shorter R_T changes the delay scheme, so
-the choice is left to the delay budget. The converter offset can be cut with a cascoded load or a
-longer mirror.
+I_REF1 is now about 1 uA, with K1 = 1 in pac_integ, so R_T is a quarter of its length (2701 um).
+A DC run of R_T alone with 0.6 V across it at fast_hot gives the leakage below.
+
+| R_T length | leakage at 105 C | share of the R_T current |
+|---|---|---|
+| 10343 um | 32.7 nA | 16% |
+| 5171 um  | 16.4 nA | 4.0% |
+| 2586 um  | 8.2 nA  | 1.0% |
+
+The delay testbench then gives 1.711 us at fast_hot against 1.712 us at fast_cold (the latter with
+a 0.5 ns step limit), and 2.290 us at slow_hot against 2.267 us at slow_cold. The cost is 0.75 uA
+more in the K1 mirror. The converter offset is unchanged.

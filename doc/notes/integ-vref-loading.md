@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-VREF leaves pac_bgr from its output resistors (R3 against both R5 halves) with no buffer, about
+VREF left pac_bgr from its output resistors (R3 against both R5 halves) with no buffer, about
 1.2 Mohm by the netlist's values. Up to the crossing the pair's tail follows the ramp, and the
 VREF input device turns on over the last 100 mV or so. The charge that this moves through its
 gate cannot leave VREF through 1.2 Mohm in time. A copy of pac_integ in the testbench whose VREF
@@ -19,10 +19,8 @@ sits behind 1.2 Mohm and the 40 fF route shows the error at the crossing below.
 That lengthens the delay by 5% to 10%, against the 2% left for such errors in the pacslew
 architecture, section 5.1.
 
-## 2 Status
+## 2 Fix
 
-This is not fixed in pac_integ. The error scales with the pair's gate area, which the 1.5 mV
-offset sets, and by estimate a capacitor on VREF would need tens of pF to hold it under 1 mV. An input stage
-that stays biased would cost idle current. VREF must reach pac_integ through a buffer or a
-source below about 10 kohm. The main figures of the testbench assume an ideal VREF, as stated
-there.
+VREF now reaches pac_integ through a buffer in pac_bgr (Delay: VREF lifted by the comparator).
+The main figures of the testbench still assume an ideal VREF, and the copy behind 1.2 Mohm shows
+what an unbuffered VREF would do.
