@@ -29,16 +29,18 @@ Each block is a hand-written SPICE subcircuit under spice/. The blocks are liste
 
 ## 2 Results
 
-No row of the specification is signed off yet. The table below gives the figures that block
-benches have printed so far, all on schematics at `signoff sim`.
+The table below gives each row of the specification and the project's own rows as the last whole
+`signoff run` printed them, all on schematics (no block is drawn yet). The figure is the worst over
+the corners the row names, followed by the least and greatest where the row covers several.
 
-| row | figure | run that made it |
-|---|---|---|
-| slope | 4.51 V/us (slow corners) to 5.53 V/us (fast corners) | benches/sink.sp, pac_sink alone with an ideal V', five corners |
-| pm_sink | 72.8 deg at worst | benches/pm_sink.sp, five corners, ideal V' |
-| integrator ramp | 1.60 us to 2.09 us over the corners | benches/integ.sp, ideal I_REF1 and VREF |
+RESULTS_TABLE
 
-Every other row stands in signoff/pending with its reason.
+A row that is missed stands in signoff/pending with its figure and reason. The delay is short
+because the sink amplifier's turn-on kicks V' and the integrator's comparator loads VREF, both
+high-impedance nodes of pac_bgr, and R_T's junction leakage lifts I_REF1 at 105 C. The fast corners
+of the function row follow from the short delay, as the bench checks that VGHM is still at VGH
+1.2 us after VFLK falls. |Vbs| is exceeded at the floating middle nodes of stacked gates (see
+doc/notes/logic-stack-node.md), and the real-number model is not built yet.
 
 ## 3 Use
 
