@@ -115,7 +115,7 @@ xmso  drv   enn    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5  ad=0.2
 * the ramp, so the output stage is an NMOS that sinks on demand, with only its
 * mirror units sourcing. The Miller capacitor carries a fast kick straight to
 * the NMOS gate.
-.subckt pac_bgr_buf vin gnd vb enp inp out fb_in
+.subckt pac_bgr_buf vin gnd vb enn inp out fb_in
 
 xmt1  tail  vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmt2  tail  vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -137,8 +137,11 @@ xmn   out   n2     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=4  l=2   ad=1.16 
 xrz   out   oz     gnd   sky130_fd_pr__res_high_po_0p35  l=275
 xcc   oz    n2     sky130_fd_pr__cap_mim_m3_1  w=16  l=16
 
-* off: output NMOS held on, so the port rests at GND
-xmsh  n2    enp    vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* off: port and output gate held at GND
+* Lifting the output gate to VIN instead fed the pair backwards from n2 and
+* drew 66 uA in shutdown at fast_hot.
+xmsh  n2    enn    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmsp  out   enn    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 .ends pac_bgr_buf
 
 *==============================================================================
@@ -219,7 +222,7 @@ xmo4  ib   nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0
 * nodes. V' itself feeds the I_REF1 converter directly. The buffers hang on
 * the core mirror gate, because a separate rail fed from IB comes up too late
 * at slow_cold for VREF to settle by 20 us.
-xbr   vin  gnd  vg  enp  vref_core  vref  vref_in  pac_bgr_buf
+xbr   vin  gnd  vg  enn  vref_core  vref  vref_in  pac_bgr_buf
 xbt   vin  gnd  vg  nbd  enn  vt_core  vt  vt_in  pac_bgr_follower
 
 *------------------------------------------------------------------------------

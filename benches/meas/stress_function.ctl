@@ -1162,22 +1162,40 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xbgr.xmain.xbr.xmn
 end
 * xdut.xbgr.xmain.xbr.xmsh
-let st_gs = abs(v(xdut.xbgr.xmain.enp) - v(vin))
-let st_gd = abs(v(xdut.xbgr.xmain.enp) - v(xdut.xbgr.xmain.xbr.n2))
+let st_gs = abs(v(xdut.xbgr.xmain.enn) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.enn) - v(xdut.xbgr.xmain.xbr.n2))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
   set st_vg_dev = xdut.xbgr.xmain.xbr.xmsh
 end
-let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbr.n2) - v(vin)))
+let st_x = vecmax(abs(v(xdut.xbgr.xmain.xbr.n2) - 0))
 if st_x > st_vds
   let st_vds = st_x
   set st_vds_dev = xdut.xbgr.xmain.xbr.xmsh
 end
-let st_x = vecmax(abs(v(vin) - v(vin)))
+let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xbgr.xmain.xbr.xmsh
+end
+* xdut.xbgr.xmain.xbr.xmsp
+let st_gs = abs(v(xdut.xbgr.xmain.enn) - 0)
+let st_gd = abs(v(xdut.xbgr.xmain.enn) - v(xdut.vref))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xbgr.xmain.xbr.xmsp
+end
+let st_x = vecmax(abs(v(xdut.vref) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xbgr.xmain.xbr.xmsp
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xbgr.xmain.xbr.xmsp
 end
 * xdut.xbgr.xmain.xbt.xmt1
 let st_gs = abs(v(xdut.xbgr.vg) - v(vin))
@@ -10521,7 +10539,7 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xlogic.xoa.xmn
 end
-echo "stress: 584 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
+echo "stress: 585 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
 echo "vg_max_v = $&st_vg"
 echo "vds_max_v = $&st_vds"
 echo "vbs_max_v = $&st_vbs"

@@ -13,6 +13,6 @@ across the sink's turn-on, not in the circuit.
 
 ## 2 Fix
 
-The function bench runs at a 5 ns step, which costs about 50 s for the first 41.3 us at fast_hot.
-The whole 250 us sequence runs over the 120 s budget on one thread. This miss is listed in the
-closing note of the work, not waived.
+The function bench runs at a 5 ns step. The whole 250 us sequence then took 204 s at fast_cold and
+548 s at fast_hot on one thread (signoff sim, schematic), over the 120 s that the architecture
+allows in section 5.5. That budget is missed and is not waived.
