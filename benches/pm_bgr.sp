@@ -1,6 +1,6 @@
 pacslew pm_bgr bench
 *------------------------------------------------------------------------------
-* pm_bgr.sp   phase margin of the bandgap, V-to-I and buffer loops
+* pm_bgr.sp   phase margin of the bandgap core loop
 *------------------------------------------------------------------------------
 
 *==============================================================================
@@ -17,6 +17,8 @@ ren    vin     en    1k
 *==============================================================================
 * loops
 *==============================================================================
+* The V-to-I and buffer loops sit in pm_bgr_aux.sp, because with all loops
+* in one deck ngspice found no operating point at fast_hot.
 * DC closes through the inductors. The test signal enters through the
 * capacitor, and the other side of a split input is held at AC ground.
 vinj   inj     0     dc 0 ac 1
@@ -41,25 +43,6 @@ cbrt   vgt_b   0      1
 cga    a_b     0      25f
 cgb    b_b     0      25f
 cgt    vg_b    0      80f
-
-* c: both V-to-I loops broken at their amplifier inputs
-xc     vin 0 en vref_c vt_c iref1_c ib_c ibh_c rdy_c a_c a_c b_c b_c amp_c amp_c nt_c ntin_c nh_c nhin_c vg_c vg_c vref_c vt_c  pac_bgr_main
-lbrv   nt_c    ntin_c  1e9
-cbrv   inj     ntin_c  1
-lbrh   nh_c    nhin_c  1e9
-cbrh   inj     nhin_c  1
-cgv    nt_c    0      25f
-cgh    nh_c    0      25f
-
-* e: VREF and VT buffers broken at their feedback inputs
-xe     vin 0 en vref_e vt_e iref1_e ib_e ibh_e rdy_e a_e a_e b_e b_e amp_e amp_e nt_e nt_e nh_e nh_e vg_e vg_e vrefin_e vtin_e  pac_bgr_main
-lbrr   vref_e  vrefin_e  1e9
-cbrr   inj     vrefin_e  1
-lbrq   vt_e    vtin_e    1e9
-cbrq   inj     vtin_e    1
-* feedback gates moved off the outputs
-cgr    vref_e  0      80f
-cgq    vt_e    0      80f
 
 *==============================================================================
 * loads, one set per instance
@@ -91,10 +74,8 @@ cibh   ibh    0      60f
 
 xla    vin vgh vref_a vt_a iref1_a ib_a ibh_a  pm_bgr_load
 xlb    vin vgh vref_b vt_b iref1_b ib_b ibh_b  pm_bgr_load
-xlc    vin vgh vref_c vt_c iref1_c ib_c ibh_c  pm_bgr_load
-xle    vin vgh vref_e vt_e iref1_e ib_e ibh_e  pm_bgr_load
 
-* whole block, loop closed
+* whole block, loop closed; it also brings pac_bgr's file into the run
 xd     vin 0 en vref_d vt_d iref1_d ib_d ibh_d rdy_d  pac_bgr
 xld    vin vgh vref_d vt_d iref1_d ib_d ibh_d  pm_bgr_load
 
@@ -104,45 +85,6 @@ run
 let loopgain_a = -v(amp_a)/v(ampin_a)
 let loopgain_b = -(v(b_b) - v(a_b))/(v(bin_b) - v(ain_b))
 
-*------------------------------------------------------------------------------
-* V-to-I margins
-*------------------------------------------------------------------------------
-let lg_t = -v(nt_c)/v(ntin_c)
-let lg_h = -v(nh_c)/v(nhin_c)
-let mag_t = mag(lg_t)
-let mag_h = mag(lg_h)
-let ph_t = cph(lg_t)*180/pi
-let ph_h = cph(lg_h)*180/pi
-meas ac fc_t when mag_t=1 fall=1
-meas ac fc_h when mag_h=1 fall=1
-meas ac pc_t find ph_t at=fc_t
-meas ac pc_h find ph_h at=fc_h
-let pm_iref1_deg = 180 + pc_t
-let pm_ibh_deg = 180 + pc_h
-echo "pm_iref1_deg = $&pm_iref1_deg"
-echo "pm_ibh_deg = $&pm_ibh_deg"
-
-*------------------------------------------------------------------------------
-* buffer margins
-*------------------------------------------------------------------------------
-let lg_r = -v(vref_e)/v(vrefin_e)
-let lg_q = -v(vt_e)/v(vtin_e)
-let mag_r = mag(lg_r)
-let mag_q = mag(lg_q)
-let ph_r = cph(lg_r)*180/pi
-let ph_q = cph(lg_q)*180/pi
-meas ac fc_r when mag_r=1 fall=1
-meas ac fc_q when mag_q=1 fall=1
-meas ac pc_r find ph_r at=fc_r
-meas ac pc_q find ph_q at=fc_q
-let pm_vref_buf_deg = 180 + pc_r
-let pm_vt_buf_deg = 180 + pc_q
-let fc_vref_buf_khz = fc_r/1e3
-let fc_vt_buf_khz = fc_q/1e3
-echo "pm_vref_buf_deg = $&pm_vref_buf_deg"
-echo "pm_vt_buf_deg = $&pm_vt_buf_deg"
-echo "fc_vref_buf_khz = $&fc_vref_buf_khz"
-echo "fc_vt_buf_khz = $&fc_vt_buf_khz"
 .endc
 .include benches/meas/pm.ctl
 .end
