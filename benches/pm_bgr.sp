@@ -17,32 +17,21 @@ ren    vin     en    1k
 *==============================================================================
 * loops
 *==============================================================================
-* The V-to-I and buffer loops sit in pm_bgr_aux.sp, because with all loops
-* in one deck ngspice found no operating point at fast_hot.
-* DC closes through the inductors. The test signal enters through the
-* capacitor, and the other side of a split input is held at AC ground.
-vinj   inj     0     dc 0 ac 1
-
-* a: core loop broken at the gain stage, which every core path passes
-xa     vin 0 en vref_a vt_a iref1_a ib_a ibh_a rdy_a a_a a_a b_a b_a amp_a ampin_a nt_a nt_a nh_a nh_a vg_a vg_a vref_a vt_a  pac_bgr_main
-lbrm   amp_a   ampin_a  1e9
-cbrm   inj     ampin_a  1
-* gain stage gate moved off the amplifier output
-cgm    amp_a   0      60f
-
-* b: core loop broken at the amplifier inputs, with the tail bias held too,
-* since the tail mirror closes a second path from the gain stage
-xb     vin 0 en vref_b vt_b iref1_b ib_b ibh_b rdy_b a_b ain_b b_b bin_b amp_b amp_b nt_b nt_b nh_b nh_b vg_b vgt_b vref_b vt_b  pac_bgr_main
-lbra   a_b     ain_b  1e9
-cbra   ain_b   0      1
-lbrb   b_b     bin_b  1e9
-cbrb   inj     bin_b  1
-lbrt   vg_b    vgt_b  1e9
-cbrt   vgt_b   0      1
-* amplifier and tail gates moved off A, B and the mirror gate
-cga    a_b     0      25f
-cgb    b_b     0      25f
-cgt    vg_b    0      80f
+* The core loop is cut at the gain stage, which every core path passes, by
+* the two injections of Tian's method: vi in series and ii into the driving
+* side. The loop stays closed at DC, so the block finds its own operating
+* point; a cut through a large inductor gave none at fast_hot. Instance p
+* carries the real loads and q none.
+xp     vin 0 en vref_p vt_p iref1_p ib_p ibh_p rdy_p a_p a_p b_p b_p amp_p ampin_p nt_p nt_p nh_p nh_p vg_p vg_p vref_p vt_p  pac_bgr_main
+vip    ampin_p  amp_p  dc 0 ac 0
+iip    0        amp_p  dc 0 ac 0
+xq     vin 0 en vref_q vt_q iref1_q ib_q ibh_q rdy_q a_q a_q b_q b_q amp_q ampin_q nt_q nt_q nh_q nh_q vg_q vg_q vref_q vt_q  pac_bgr_main
+viq    ampin_q  amp_q  dc 0 ac 0
+iiq    0        amp_q  dc 0 ac 0
+* bare pins still sink their mirror current through a diode each
+xlq1   iref1_q  iref1_q  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+xlq2   ib_q     ib_q     vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1    ad=5.8   as=5.8   pd=40.58   ps=40.58
+xlq3   ibh_q    ibh_q    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1    ad=5.8   as=5.8   pd=40.58   ps=40.58
 
 *==============================================================================
 * loads, one set per instance
@@ -72,19 +61,34 @@ cib    ib     0      60f
 cibh   ibh    0      60f
 .ends pm_bgr_load
 
-xla    vin vgh vref_a vt_a iref1_a ib_a ibh_a  pm_bgr_load
-xlb    vin vgh vref_b vt_b iref1_b ib_b ibh_b  pm_bgr_load
+xlp    vin vgh vref_p vt_p iref1_p ib_p ibh_p  pm_bgr_load
 
 * whole block, loop closed; it also brings pac_bgr's file into the run
 xd     vin 0 en vref_d vt_d iref1_d ib_d ibh_d rdy_d  pac_bgr
 xld    vin vgh vref_d vt_d iref1_d ib_d ibh_d  pm_bgr_load
 
-.ac dec 20 1 1g
 .control
-run
-let loopgain_a = -v(amp_a)/v(ampin_a)
-let loopgain_b = -(v(b_b) - v(a_b))/(v(bin_b) - v(ain_b))
+* voltage injection, then current injection
+alter @vip[acmag] = 1
+alter @viq[acmag] = 1
+ac dec 20 1 1g
+alter @vip[acmag] = 0
+alter @viq[acmag] = 0
+alter @iip[acmag] = 1
+alter @iiq[acmag] = 1
+ac dec 20 1 1g
 
+* T = -(A(1+A) + BC)/((1+A)^2 + BC), with A and B the driving side's voltage
+* and the series current toward the load side under voltage injection, and C
+* the driving side's voltage under current injection
+let tian_ap = ac1.v(amp_p)
+let tian_bp = -ac1.i(vip)
+let tian_cp = ac2.v(amp_p)
+let loopgain_a = -(tian_ap*(1 + tian_ap) + tian_bp*tian_cp)/((1 + tian_ap)^2 + tian_bp*tian_cp)
+let tian_aq = ac1.v(amp_q)
+let tian_bq = -ac1.i(viq)
+let tian_cq = ac2.v(amp_q)
+let loopgain_b = -(tian_aq*(1 + tian_aq) + tian_bq*tian_cq)/((1 + tian_aq)^2 + tian_bq*tian_cq)
 .endc
 .include benches/meas/pm.ctl
 .end

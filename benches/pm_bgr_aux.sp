@@ -17,28 +17,18 @@ ren    vin     en    1k
 *==============================================================================
 * loops
 *==============================================================================
-* DC closes through the inductors. The test signal enters through the
-* capacitor, and the other side of a split input is held at AC ground.
-vinj   inj     0     dc 0 ac 1
-
-* c: both V-to-I loops broken at their amplifier inputs
-xc     vin 0 en vref_c vt_c iref1_c ib_c ibh_c rdy_c a_c a_c b_c b_c amp_c amp_c nt_c ntin_c nh_c nhin_c vg_c vg_c vref_c vt_c  pac_bgr_main
-lbrv   nt_c    ntin_c  1e9
-cbrv   inj     ntin_c  1
-lbrh   nh_c    nhin_c  1e9
-cbrh   inj     nhin_c  1
-cgv    nt_c    0      25f
-cgh    nh_c    0      25f
-
-* e: VREF and VT buffers broken at their feedback inputs
-xe     vin 0 en vref_e vt_e iref1_e ib_e ibh_e rdy_e a_e a_e b_e b_e amp_e amp_e nt_e nt_e nh_e nh_e vg_e vg_e vrefin_e vtin_e  pac_bgr_main
-lbrr   vref_e  vrefin_e  1e9
-cbrr   inj     vrefin_e  1
-lbrq   vt_e    vtin_e    1e9
-cbrq   inj     vtin_e    1
-* feedback gates moved off the outputs
-cgr    vref_e  0      80f
-cgq    vt_e    0      80f
+* Each loop is cut at its feedback input by the two injections of Tian's
+* method, a series source and a current into the driving side. All cuts
+* stay closed at DC, so the block finds its own operating point.
+xc     vin 0 en vref_c vt_c iref1_c ib_c ibh_c rdy_c a_c a_c b_c b_c amp_c amp_c nt_c ntin_c nh_c nhin_c vg_c vg_c vrefin_c vtin_c  pac_bgr_main
+vit    ntin_c    nt_c    dc 0 ac 0
+iit    0         nt_c    dc 0 ac 0
+vih    nhin_c    nh_c    dc 0 ac 0
+iih    0         nh_c    dc 0 ac 0
+vir    vrefin_c  vref_c  dc 0 ac 0
+iir    0         vref_c  dc 0 ac 0
+viv    vtin_c    vt_c    dc 0 ac 0
+iiv    0         vt_c    dc 0 ac 0
 
 *==============================================================================
 * loads, one set per instance
@@ -69,21 +59,38 @@ cibh   ibh    0      60f
 .ends pm_bgr_load
 
 xlc    vin vgh vref_c vt_c iref1_c ib_c ibh_c  pm_bgr_load
-xle    vin vgh vref_e vt_e iref1_e ib_e ibh_e  pm_bgr_load
 
 * whole block, loop closed; it also brings pac_bgr's file into the run
 xd     vin 0 en vref_d vt_d iref1_d ib_d ibh_d rdy_d  pac_bgr
 xld    vin vgh vref_d vt_d iref1_d ib_d ibh_d  pm_bgr_load
 
-.ac dec 20 1 1g
 .control
-run
+* All four voltage injections in one run, then all four current injections.
+* The loops meet only through the shared bias, so each reads its own cut. A
+* run for each injection redid the operating point eight times, and some of
+* them failed.
+foreach loop t h r v
+  alter @vi$loop[acmag] = 1
+end
+ac dec 20 1 1g
+foreach loop t h r v
+  alter @vi$loop[acmag] = 0
+  alter @ii$loop[acmag] = 1
+end
+ac dec 20 1 1g
+
+* T = -(A(1+A) + BC)/((1+A)^2 + BC), with A and B the driving side's voltage
+* and the series current toward the load side under voltage injection, and C
+* the driving side's voltage under current injection
+let lg_t = -(ac1.v(nt_c)*(1 + ac1.v(nt_c)) - ac1.i(vit)*ac2.v(nt_c))/((1 + ac1.v(nt_c))^2 - ac1.i(vit)*ac2.v(nt_c))
+let lg_h = -(ac1.v(nh_c)*(1 + ac1.v(nh_c)) - ac1.i(vih)*ac2.v(nh_c))/((1 + ac1.v(nh_c))^2 - ac1.i(vih)*ac2.v(nh_c))
+let lg_r = -(ac1.v(vref_c)*(1 + ac1.v(vref_c)) - ac1.i(vir)*ac2.v(vref_c))/((1 + ac1.v(vref_c))^2 - ac1.i(vir)*ac2.v(vref_c))
+let lg_q = -(ac1.v(vt_c)*(1 + ac1.v(vt_c)) - ac1.i(viv)*ac2.v(vt_c))/((1 + ac1.v(vt_c))^2 - ac1.i(viv)*ac2.v(vt_c))
+* A margin is printed only where the loop gain starts near 0 degrees.
 
 *------------------------------------------------------------------------------
 * V-to-I margins
 *------------------------------------------------------------------------------
-let lg_t = -v(nt_c)/v(ntin_c)
-let lg_h = -v(nh_c)/v(nhin_c)
 let mag_t = mag(lg_t)
 let mag_h = mag(lg_h)
 let ph_t = cph(lg_t)*180/pi
@@ -94,14 +101,20 @@ meas ac pc_t find ph_t at=fc_t
 meas ac pc_h find ph_h at=fc_h
 let pm_iref1_deg = 180 + pc_t
 let pm_ibh_deg = 180 + pc_h
-echo "pm_iref1_deg = $&pm_iref1_deg"
-echo "pm_ibh_deg = $&pm_ibh_deg"
+if abs(ph_t[0]) lt 20
+  echo "pm_iref1_deg = $&pm_iref1_deg"
+else
+  echo "pm_bgr_aux: pm_iref1_deg has no negative feedback at the lowest frequency"
+end
+if abs(ph_h[0]) lt 20
+  echo "pm_ibh_deg = $&pm_ibh_deg"
+else
+  echo "pm_bgr_aux: pm_ibh_deg has no negative feedback at the lowest frequency"
+end
 
 *------------------------------------------------------------------------------
 * buffer margins
 *------------------------------------------------------------------------------
-let lg_r = -v(vref_e)/v(vrefin_e)
-let lg_q = -v(vt_e)/v(vtin_e)
 let mag_r = mag(lg_r)
 let mag_q = mag(lg_q)
 let ph_r = cph(lg_r)*180/pi
@@ -114,8 +127,16 @@ let pm_vref_buf_deg = 180 + pc_r
 let pm_vt_buf_deg = 180 + pc_q
 let fc_vref_buf_khz = fc_r/1e3
 let fc_vt_buf_khz = fc_q/1e3
-echo "pm_vref_buf_deg = $&pm_vref_buf_deg"
-echo "pm_vt_buf_deg = $&pm_vt_buf_deg"
+if abs(ph_r[0]) lt 20
+  echo "pm_vref_buf_deg = $&pm_vref_buf_deg"
+else
+  echo "pm_bgr_aux: pm_vref_buf_deg has no negative feedback at the lowest frequency"
+end
+if abs(ph_q[0]) lt 20
+  echo "pm_vt_buf_deg = $&pm_vt_buf_deg"
+else
+  echo "pm_bgr_aux: pm_vt_buf_deg has no negative feedback at the lowest frequency"
+end
 echo "fc_vref_buf_khz = $&fc_vref_buf_khz"
 echo "fc_vt_buf_khz = $&fc_vt_buf_khz"
 .endc
