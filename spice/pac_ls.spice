@@ -142,8 +142,10 @@ xlnoff     level_off  level_on   vghc       vghc       sky130_fd_pr__nfet_g5v0d1
 xlevelcap  level_off  vgh        sky130_fd_pr__cap_mim_m3_1  w=5   l=5
 
 * buffers, deep n-well NMOS on VGHC
-xb1p       gate_off   level_on   vgh        vgh        sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-xb1n       gate_off   level_on   vghc       vghc       sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
+* gate_off also drives xfastc, whose drain drags it below VGHC when the fast
+* path starts. xb1n is wide enough to pull it back within a few ns.
+xb1p       gate_off   level_on   vgh        vgh        sky130_fd_pr__pfet_g5v0d10v5  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58   ps=16.58
+xb1n       gate_off   level_on   vghc       vghc       sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xb2p       gate_on    gate_off   vgh        vgh        sky130_fd_pr__pfet_g5v0d10v5  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58   ps=16.58
 xb2n       gate_on    gate_off   vghc       vghc       sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 

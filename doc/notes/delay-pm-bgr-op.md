@@ -1,29 +1,24 @@
-# Delay: no operating point for pm_bgr at fast_hot (open)
+# pm_bgr: no operating point at fast_hot
 
 ## 1 Failure
 
-At fast_hot the pm_bgr testbench prints no margin. Newton, gmin stepping and source stepping all
-fail, and ngspice falls back to a transient operating point. That leaves instance a with VREF at
-0.39 V and instance b with VREF at 2.98 V and its mirror gate at 0.71 V, and the crossings are
-not found. The design before this work fails in the same way at this corner.
+At fast_hot the pm_bgr testbench printed no margin. Newton, gmin stepping and source stepping all
+failed, and ngspice fell back to a transient operating point that left the cut copies of the
+bandgap far from their working state. Each cut held a 1e9 H inductor and a 1 F capacitor. A
+single closed copy of pac_bgr reached its operating point through dynamic gmin stepping, while a
+deck with one closed copy and one inductor-cut copy did not.
 
-## 2 Cause
+## 2 Fix
 
-Not found. pac_bgr alone reaches its operating point at fast_hot through true gmin stepping,
-which fails once the testbench holds five copies. The transient fallback cannot help, because
-each broken loop holds a 1e9 H inductor and a 1 F capacitor, whose resonance is far longer than
-any pseudo-transient.
+The core loop is now cut by Tian's double injection: a series voltage source and a current
+source into the driving side, both zero at DC, so the loop stays closed for the operating point.
+Two copies are cut at the gain stage, one with the real loads and one with bare pins. The core
+margin read 68.9 deg at tt, against 68.8 deg with the inductor cut, and 68.5 deg at fast_hot
+(signoff sim, schematic).
 
-## 3 Status
+## 3 Still open
 
-Open. Neither a .nodeset on the mirror gates, the ready nodes and the core VREF nodes, nor higher
-iteration and stepping limits, nor a 1e11 ohm shunt on every node gave an operating point. One
-circuit per broken loop, each solved on its own, is the next step. The four other corners give
-the margins below.
-
-| corner | pm_deg | pm_vref_buf_deg | pm_vt_buf_deg | pm_iref1_deg | design |
-|---|---|---|---|---|---|
-| tt        | 68.8 | 62.6 | 64.3 | 86.7 | final |
-| fast_cold | 64.9 | 63.1 | 62.5 | 86.7 | final |
-| slow_hot  | 76.6 | 60.7 | 83.0 | 86.9 | buffers on their own rail, follower 0.8 pF |
-| slow_cold | 73.8 | 66.9 | 83.3 | 87.4 | buffers on their own rail, follower 0.8 pF |
+The further loops (the two V-to-I converters and the two buffers) sit in pm_bgr_aux.sp with the
+same injections on one copy. There the second AC analysis redoes the operating point and gmin
+stepping fails even at tt, so those four project rows print no figure and stay listed in
+signoff/pending. The inductor-cut deck had given 60.7 deg to 87.4 deg for them at four corners.

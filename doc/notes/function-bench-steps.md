@@ -13,6 +13,9 @@ across the sink's turn-on, not in the circuit.
 
 ## 2 Fix
 
-The function bench runs at a 5 ns step. The whole 250 us sequence then took 204 s at fast_cold and
-548 s at fast_hot on one thread (signoff sim, schematic), over the 120 s that the architecture
-allows in section 5.5. That budget is missed and is not waived.
+The function bench runs at a 5 ns step with trtol = 1, which tightens ngspice's truncation-error
+control so that edges get small steps. With it, the DONE_L latch held at every corner, and the
+whole 250 us sequence took 238 s to 290 s a corner on one thread (signoff sim, schematic). The
+same setting sits in the include of the delay, slope, rise, iq and shutdown benches. The run time
+is over the 120 s that the architecture allows in section 5.5; that budget is missed and is not
+waived.
