@@ -268,10 +268,6 @@ xmg4  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as
 * never shares its charge with the mirror gate.
 xmgr  vg   rdyb  kgs  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmgs  kgs  okb   kg   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-* Once ready, both nodes of the switch pair are held at GND. Left floating
-* between off devices, kg drifted 6 V away from GND at fast_hot.
-xmgk  kg   rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
-xmgq  kgs  rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * amplifier output kick, roughly 1 uA into the compensation capacitor, until
 * aok. Charging cz rather than amp keeps the drop across the zero resistor out

@@ -1863,42 +1863,6 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xbgr.xmain.xmgs
 end
-* xdut.xbgr.xmain.xmgk
-let st_gs = abs(v(xdut.rdy) - 0)
-let st_gd = abs(v(xdut.rdy) - v(xdut.xbgr.xmain.kg))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xbgr.xmain.xmgk
-end
-let st_x = vecmax(abs(v(xdut.xbgr.xmain.kg) - 0))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xbgr.xmain.xmgk
-end
-let st_x = vecmax(abs(0 - 0))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xbgr.xmain.xmgk
-end
-* xdut.xbgr.xmain.xmgq
-let st_gs = abs(v(xdut.rdy) - 0)
-let st_gd = abs(v(xdut.rdy) - v(xdut.xbgr.xmain.kgs))
-let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
-if st_x > st_vg
-  let st_vg = st_x
-  set st_vg_dev = xdut.xbgr.xmain.xmgq
-end
-let st_x = vecmax(abs(v(xdut.xbgr.xmain.kgs) - 0))
-if st_x > st_vds
-  let st_vds = st_x
-  set st_vds_dev = xdut.xbgr.xmain.xmgq
-end
-let st_x = vecmax(abs(0 - 0))
-if st_x > st_vbs
-  let st_vbs = st_x
-  set st_vbs_dev = xdut.xbgr.xmain.xmgq
-end
 * xdut.xbgr.xmain.xmks
 let st_gs = abs(v(xdut.xbgr.xmain.aok) - v(vin))
 let st_gd = abs(v(xdut.xbgr.xmain.aok) - v(xdut.xbgr.xmain.ks1))
@@ -10575,7 +10539,7 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xlogic.xoa.xmn
 end
-echo "stress: 587 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
+echo "stress: 585 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
 echo "vg_max_v = $&st_vg"
 echo "vds_max_v = $&st_vds"
 echo "vbs_max_v = $&st_vbs"

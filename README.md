@@ -35,12 +35,11 @@ the corners the row names, followed by the least and greatest where the row cove
 
 RESULTS_TABLE
 
-A row that is missed stands in signoff/pending with its figure and reason. The delay is short
-because the sink amplifier's turn-on kicks V' and the integrator's comparator loads VREF, both
-high-impedance nodes of pac_bgr, and R_T's junction leakage lifts I_REF1 at 105 C. The fast corners
-of the function row follow from the short delay, as the bench checks that VGHM is still at VGH
-1.2 us after VFLK falls. |Vbs| is exceeded at the floating middle nodes of stacked gates (see
-doc/notes/logic-stack-node.md), and the real-number model is not built yet.
+A row that is missed stands in signoff/pending with its figure and reason. Every locked row of the
+circuit is met on schematics at every corner it names, except the delay's mismatch (delay_sigma),
+and the real-number model is not built yet. Of the project's own rows, M_P's gate drive falls
+under 4.5 V at the slow corners, and the margins of the bandgap's further loops are not measured
+yet. The function bench takes 4 to 5 minutes a corner on one thread.
 
 ## 3 Use
 

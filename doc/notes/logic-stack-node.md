@@ -10,6 +10,9 @@ and to -2.8 V after the long hold. Nothing restores it until the upper device tu
 
 ## 2 Status
 
-Open, and listed in signoff/pending as the project row vbs_stress. The intended fix is to put the
-input that turns on at the VIN side of each such stack, so the middle node is tied to VIN whenever
-the gates switch together.
+xrqs now takes DONE_L at the VIN side of its stack, so the middle node is tied to VIN while the
+two inputs switch together. The same drift was then found at other nodes left floating between
+off devices, among them the kick switches of pac_bgr's start-up (xmgs, xmcs), which read up to
+6.1 V at fast_hot. Holding the kick nodes at GND once RDY is high and in shutdown moved the worst
+case to the next such node, and one bgr_start case (fast_hot, 1 ms ramp, Enable after the ramp)
+then failed, so that change was taken back. The row vbs_stress stays listed in signoff/pending.
