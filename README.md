@@ -29,11 +29,36 @@ Each block is a hand-written SPICE subcircuit under spice/. The blocks are liste
 
 ## 2 Results
 
-The table below gives each row of the specification and the project's own rows as the last whole
-`signoff run` printed them, all on schematics (no block is drawn yet). The figure is the worst over
-the corners the row names, followed by the least and greatest where the row covers several.
+The table below gives each row of the specification and the project's own rows as a whole
+`signoff run` printed them in `.ci/run` on a clean clone, all on schematics (no block is drawn
+yet). The figure is the worst over the corners the row names, followed by the least and greatest
+where the row covers several.
 
-RESULTS_TABLE
+| row | limit | worst | unit | where | least | greatest | status |
+|---|---|---|---|---|---|---|---|
+| delay | at least 1.5, at most 2.5 | 1.706 | us | fast_cold | 1.706 | 2.283 | met |
+| delay_stretch | at least 1.7, at most 2.3 | 1.706 | us | fast_cold | 1.706 | 2.283 | met (stretch) |
+| delay_sigma | at most 0.03 | 0.03337 |  | tt, sigma/mean of 30 samples | 0.03337 | 0.03337 | missed |
+| slope | at least 3.75, at most 6.25 | 5.611 | V/us | fast_cold | 4.484 | 5.611 | met |
+| rise | at most 200 | 96.78 | ns | slow_hot | 62.52 | 96.78 | met |
+| iq | at most 8 | 5.834 | uA | tt | 5.834 | 5.834 | met |
+| shutdown | at most 1 | 0.1175 | uA | fast_hot | 0.1175 | 0.1175 | met |
+| vref_startup | at most 1 | 0.2488 | % | fast_hot | 0.002913 | 0.2488 | met |
+| bgr_start | at least 1 | 1 |  | tt from_en=0 tramp=1e-06 | 1 | 1 | met |
+| pm_sink | at least 45 | 72.77 | deg | fast_cold | 72.77 | 76.68 | met |
+| pm_bgr | at least 45 | 65.01 | deg | fast_cold | 65.01 | 72.61 | met |
+| function_tt | at least 1 | 1 |  | tt | 1 | 1 | met |
+| function | at least 1 | 1 |  | tt | 1 | 1 | met |
+| gate_stress | at most 5.5 | 5.2 | V | fast_cold | 4.761 | 5.2 | met |
+| model | at most 5 |  | % |  |  |  | not measured |
+| gp_drive | at least 4.5 | 4.103 | V | slow_hot | 4.103 | 4.656 | missed |
+| vds_stress | at most 10.5 | 10.32 | V | fast_cold | 8.688 | 10.32 | met |
+| vbs_stress | at most 5.5 | 6.106 | V | fast_hot | 4.719 | 6.106 | missed |
+| undershoot | at most 0.1 | 0 | V | tt | 0 | 0 | met |
+| pm_iref1 | at least 45 |  | deg |  |  |  | not measured |
+| pm_ibh | at least 45 |  | deg |  |  |  | not measured |
+| pm_vref_buf | at least 45 |  | deg |  |  |  | not measured |
+| pm_vt_buf | at least 45 |  | deg |  |  |  | not measured |
 
 A row that is missed stands in signoff/pending with its figure and reason. Every locked row of the
 circuit is met on schematics at every corner it names, except the delay's mismatch (delay_sigma),
