@@ -19,7 +19,7 @@ xmz        vghm       zero       gnd        gnd        sky130_fd_pr__nfet_g5v0d1
 *------------------------------------------------------------------------------
 * M_H
 *------------------------------------------------------------------------------
-* 200 ohm with the gate clamped 3.1 V above VADD (slow_hot)
+* about 125 ohm at slow_hot and fast_hot (out bench), inside the 200 ohm budget
 xmh        vghm       hgate      vadd       gnd        sky130_fd_pr__nfet_g5v0d10v5  w=28    l=0.5  ad=8.12   as=8.12   pd=56.58   ps=56.58
 
 *------------------------------------------------------------------------------
