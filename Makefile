@@ -6,36 +6,32 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all function test meas-test stress-check stress-ctl signoff clean
+# benches that include generated stress lines
+STRESS  := function ls out
+STRESS_CTL := $(patsubst %,build/stress_%.ctl,$(STRESS))
+
+.PHONY: all function test meas-test stress signoff clean
 
 # whole circuit at the typical corner
 all: function
 
-function:
+function: stress
 	$(SIGNOFF) sim signoff/pacslew.toml function --corner tt
 
-test: meas-test stress-check signoff
+test: meas-test stress signoff
 
 meas-test:
 	tclsh tests/run_meas.tcl
 
-# generated stress lines, one file a bench, must match the netlists
-STRESS := function ls out
+# stress lines, one file a bench, from the block netlists
+stress: $(STRESS_CTL)
 
-stress-check:
+build/stress_%.ctl: benches/%.sp benches/meas/stress_gen.tcl $(wildcard spice/*.spice)
 	@mkdir -p build
-	@for bench in $(STRESS); do \
-	  tclsh benches/meas/stress_gen.tcl benches/$$bench.sp > build/stress_$$bench.ctl.new || exit 1; \
-	  cmp build/stress_$$bench.ctl.new benches/meas/stress_$$bench.ctl || exit 1; \
-	done
+	tclsh benches/meas/stress_gen.tcl $< > $@.new
+	mv $@.new $@
 
-# rewrites the generated stress lines after a netlist change
-stress-ctl:
-	@for bench in $(STRESS); do \
-	  tclsh benches/meas/stress_gen.tcl benches/$$bench.sp > benches/meas/stress_$$bench.ctl || exit 1; \
-	done
-
-signoff:
+signoff: stress
 	@mkdir -p build
 	@status=0; for config in $(RUNS); do \
 	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \

@@ -7,8 +7,8 @@ pacslew function bench
 *------------------------------------------------------------------------------
 * supplies
 *------------------------------------------------------------------------------
-* VIN first, then VGH and VADD; later all down with Enable low, and back up
-* VGH and VADD first, then VIN
+* VIN first, then VGH and VADD with Enable already high; later all down with
+* Enable low, and back up VGH and VADD first, then VIN
 vvin    vin_s   0   pwl 0 0  10u {vdd}  190u {vdd}  192u 0  210u 0  220u {vdd}
 rvin    vin_s   vin 0.5
 cvin    vin     0   1u
@@ -23,7 +23,7 @@ cvadd   vadd    0   1u
 *------------------------------------------------------------------------------
 * inputs through 1 kohm, 10 ns edges
 *------------------------------------------------------------------------------
-ven     en_s    0   pwl 0 0  22u 0  22.01u {vdd}  122.5u {vdd}  122.51u 0
+ven     en_s    0   pwl 0 0  11u 0  11.01u {vdd}  122.5u {vdd}  122.51u 0
 +                       145u 0  145.01u {vdd}  178u {vdd}  178.01u 0  225u 0  225.01u {vdd}
 ren     en_s    en  1k
 * two full periods, a 1 us low pulse, a rise during the fall, a 40 ns high
@@ -56,15 +56,20 @@ run
 * expected VGHM levels, 0 GND, 1 VADD, 2 VGH
 * A level 1.2 us after a VFLK falling edge is still VGH, since the delay's
 * own row holds it above 1.5 us.
-compose chk_t values 21u 38u 41.2u 46u 55u 61.2u 66u 75u 79u 83u 94u 104.5u
+compose chk_t values 38u 41.2u 46u 55u 61.2u 66u 75u 79u 83u 94u 104.5u
 + 106.2u 109.5u 115u 121.2u 140u 172u 177.5u 189u 200u 208u 218u 248u
-compose chk_level values 0 2 2 1 2 2 1 2 2 2 2 1 2 1 2 2 0 1 2 0 0 0 0 2
+compose chk_level values 2 2 1 2 2 1 2 2 2 2 1 2 1 2 2 0 1 2 0 0 0 0 2
 
 * the fall after Enable rises with VFLK low starts from the first VGH level
 let ready = vecmin(time + (1 - ((time ge 145u) and (v(vghm) gt v(vgh) - 0.3))))
 let ready = ready + 0.2u
 compose fall_from values 41.2u 61.2u 101.2u 106.2u $&ready
+
+* falling edges after microseconds of quiet
+compose vref_from values 40u 60u 80u 90u 100u 120u
 .endc
 .include benches/meas/function.ctl
-.include benches/meas/stress_function.ctl
+.include benches/meas/hold.ctl
+.include benches/meas/vref_kick.ctl
+.include build/stress_function.ctl
 .end

@@ -48,10 +48,11 @@ rhold  hold    0       1k
 * block supply currents
 vmls   vgh     vgh_ls  0
 vmout  vgh     vgh_out 0
-xls    vin 0 vgh_ls ibh psw gp vghc  pac_ls
-xout   vgh_out vadd vghm 0 gp vghc hold zero  pac_out
+xls    vin 0 vgh_ls ibh psw gp vghc rail  pac_ls
+xout   vgh_out vadd vghm 0 gp vghc rail hold zero  pac_out
 cwgp   gp      0       100f
 cwvghc vghc    0       100f
+cwrail rail    0       60f
 cload  vghm    0       1n
 cwire  vghm    0       1p
 
@@ -132,5 +133,5 @@ echo "gp_fall_ns = $&gp_fall_ns"
 echo "gp_rise_ns = $&gp_rise_ns"
 echo "gp_off_delay_ns = $&gp_off_delay_ns"
 .endc
-.include benches/meas/stress_ls.ctl
+.include build/stress_ls.ctl
 .end

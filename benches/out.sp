@@ -58,10 +58,11 @@ btst   vghm    0       i = 1m*v(tst)
 * block supply currents
 vmls   vgh     vgh_ls  0
 vmout  vgh     vgh_out 0
-xls    vin 0 vgh_ls ibh psw gp vghc  pac_ls
-xout   vgh_out vadd vghm 0 gp vghc hold zero  pac_out
+xls    vin 0 vgh_ls ibh psw gp vghc rail  pac_ls
+xout   vgh_out vadd vghm 0 gp vghc rail hold zero  pac_out
 cwgp   gp      0       100f
 cwvghc vghc    0       100f
+cwrail rail    0       60f
 cload  vghm    0       1n
 cwire  vghm    0       1p
 
@@ -162,7 +163,7 @@ meas tran vgh_enoff find v(vgh) at=39.9u
 let gp_off_drop_v = vgh_enoff - gp_enoff
 echo "gp_off_drop_v = $&gp_off_drop_v"
 .endc
-.include benches/meas/stress_out.ctl
+.include build/stress_out.ctl
 
 .include benches/meas/rise.ctl
 .end

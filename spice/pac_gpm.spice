@@ -9,8 +9,8 @@
 xbgr    vin gnd en vref vt iref1 ib ibh rdy                          pac_bgr
 xinteg  vin gnd iref1 vref run cmp_en trip                           pac_integ
 xsink   vin gnd vghm vadd vt ib amp_en sink done                     pac_sink
-xls     vin gnd vgh ibh psw gp vghc                                  pac_ls
-xout    vgh vadd vghm gnd gp vghc hold zero                          pac_out
+xls     vin gnd vgh ibh psw gp vghc rail                             pac_ls
+xout    vgh vadd vghm gnd gp vghc rail hold zero                     pac_out
 xlogic  vin gnd en vflk trip done rdy run cmp_en amp_en sink hold psw zero  pac_logic
 
 *------------------------------------------------------------------------------
@@ -35,6 +35,8 @@ cw_zero   zero    gnd  40f
 * gp and vghc run wide beside the output pair
 cw_gp     gp      gnd  100f
 cw_vghc   vghc    gnd  100f
+* shifter rail shared by both shifters
+cw_rail   rail    gnd  60f
 * output bus and pad
 cw_vghm   vghm    gnd  1p
 .ends pac_gpm

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * pac_ls.spice   gate shifter for M_P and the VGHC rail
 *------------------------------------------------------------------------------
-.subckt pac_ls vin gnd vgh ibh psw gp vghc
+.subckt pac_ls vin gnd vgh ibh psw gp vghc rail
 
 *------------------------------------------------------------------------------
 * on-level reference
@@ -52,7 +52,8 @@ xupper     vghc       vgh        sky130_fd_pr__cap_mim_m3_1  w=86  l=86
 xlower     vghc       gnd        sky130_fd_pr__cap_mim_m3_1  w=86  l=86
 
 * Six equal diodes of eight long devices hold VGHC at VGH/2 without IBH and
-* give the logic rail at VGHC*2/3 and the cascode bias at VGHC/3.
+* give the logic rail at VGHC*2/3 and the guard bias at VGHC/3. The rail also
+* feeds pac_out's hold shifter, its inverter and its NMOS cascodes.
 xdiv1a     div1a      upper1     vgh        vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 xdiv1b     div1b      upper1     div1a      vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
 xdiv1c     div1c      upper1     div1b      vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42

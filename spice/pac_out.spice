@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * pac_out.spice   output switches to VGH, VADD and ground
 *------------------------------------------------------------------------------
-.subckt pac_out vgh vadd vghm gnd gp vghc hold zero
+.subckt pac_out vgh vadd vghm gnd gp vghc rail hold zero
 
 *------------------------------------------------------------------------------
 * M_P and M_PC
@@ -23,68 +23,18 @@ xmz        vghm       zero       gnd        gnd        sky130_fd_pr__nfet_g5v0d1
 xmh        vghm       hgate      vadd       gnd        sky130_fd_pr__nfet_g5v0d10v5  w=28    l=0.5  ad=8.12   as=8.12   pd=56.58   ps=56.58
 
 *------------------------------------------------------------------------------
-* hold logic rail
+* hold shifter input
 *------------------------------------------------------------------------------
-* Six equal diodes of eight long devices put the rail at VGH/3, below VIN, so
-* hold_n is high whenever hold is low, also with VIN down.
-xdiv1a     div1a      upper1     vgh        vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv1b     div1b      upper1     div1a      vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv1c     div1c      upper1     div1b      vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv1d     div1d      upper1     div1c      vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv1e     div1e      upper1     div1d      vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv1f     div1f      upper1     div1e      vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv1g     div1g      upper1     div1f      vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv1h     upper1     upper1     div1g      vgh        sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv2a     div2a      upper2     upper1     upper1     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv2b     div2b      upper2     div2a      upper1     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv2c     div2c      upper2     div2b      upper1     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv2d     div2d      upper2     div2c      upper1     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv2e     div2e      upper2     div2d      upper1     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv2f     div2f      upper2     div2e      upper1     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv2g     div2g      upper2     div2f      upper1     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv2h     upper2     upper2     div2g      upper1     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv3a     div3a      upper3     upper2     upper2     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv3b     div3b      upper3     div3a      upper2     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv3c     div3c      upper3     div3b      upper2     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv3d     div3d      upper3     div3c      upper2     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv3e     div3e      upper3     div3d      upper2     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv3f     div3f      upper3     div3e      upper2     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv3g     div3g      upper3     div3f      upper2     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv3h     upper3     upper3     div3g      upper2     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv4a     div4a      upper4     upper3     upper3     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv4b     div4b      upper4     div4a      upper3     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv4c     div4c      upper4     div4b      upper3     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv4d     div4d      upper4     div4c      upper3     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv4e     div4e      upper4     div4d      upper3     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv4f     div4f      upper4     div4e      upper3     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv4g     div4g      upper4     div4f      upper3     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv4h     upper4     upper4     div4g      upper3     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv5a     div5a      rail       upper4     upper4     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv5b     div5b      rail       div5a      upper4     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv5c     div5c      rail       div5b      upper4     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv5d     div5d      rail       div5c      upper4     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv5e     div5e      rail       div5d      upper4     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv5f     div5f      rail       div5e      upper4     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv5g     div5g      rail       div5f      upper4     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv5h     rail       rail       div5g      upper4     sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv6a     div6a      gnd        rail       rail       sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv6b     div6b      gnd        div6a      rail       sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv6c     div6c      gnd        div6b      rail       sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv6d     div6d      gnd        div6c      rail       sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv6e     div6e      gnd        div6d      rail       sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv6f     div6f      gnd        div6e      rail       sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv6g     div6g      gnd        div6f      rail       sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xdiv6h     gnd        gnd        div6g      rail       sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42    ps=1.42
-xrailcap   rail       gnd        sky130_fd_pr__cap_mim_m3_1  w=22  l=22
-
+* The inverter runs from pac_ls's divider rail, so hold_n is high whenever
+* hold is low, also with VIN down.
 xinp       hold_n     hold       rail       rail       sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
 xinn       hold_n     hold       gnd        gnd        sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 *------------------------------------------------------------------------------
 * hold shifter
 *------------------------------------------------------------------------------
-* PMOS cascodes stop pull_on and pull_off near VGHC, NMOS cascodes on the
-* rail keep 10 V off the input drains
+* PMOS cascodes stop pull_on and pull_off near VGHC. NMOS cascodes on the
+* rail keep 10 V off the input drains.
 xseton     low_on     hold       gnd        gnd        sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xsetoff    low_off    hold_n     gnd        gnd        sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xproton    cas_on     rail       low_on     gnd        sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58

@@ -2,8 +2,10 @@
 * function.ctl   levels, falls and output figures of the function bench
 *------------------------------------------------------------------------------
 * The bench sets chk_t with chk_level (0 for GND, 1 for VADD, 2 for VGH),
-* the times at which VGHM must sit at that level within 0.3 V, and fall_from,
-* a time before each fall whose slope must lie within 3.75 V/us to 6.25 V/us.
+* the times at which VGHM must sit at that level, and fall_from, a time
+* before each fall whose slope must lie within 3.75 V/us to 6.25 V/us. VADD
+* is held within 30 mV, so an output left floating above it by the DONE
+* margin fails. GND and VGH are held within 0.3 V.
 .control
 * Each probe fails on a missing vector, and then no figure is printed.
 let fn_probe_top = v(vghm)[0] + v(vgh)[0] + v(vadd)[0] + v(vin)[0]
@@ -20,7 +22,8 @@ while k < length(chk_t)
   let fn_level = chk_level[k]
   let fn_want = (fn_level eq 1)*v(vadd)[fn_index] + (fn_level eq 2)*v(vgh)[fn_index]
   let fn_seen = v(vghm)[fn_index]
-  if abs(fn_seen - fn_want) gt 0.3
+  let fn_window = 0.3 - 0.27*(fn_level eq 1)
+  if abs(fn_seen - fn_want) gt fn_window
     let fn_bad = fn_bad + 1
     let fn_when = chk_t[k]*1e6
     echo "function: VGHM is $&fn_seen V at $&fn_when us, not $&fn_want V"

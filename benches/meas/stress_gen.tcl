@@ -6,7 +6,7 @@
 # against the nearer of source and drain, its largest |Vds| and its largest
 # |Vbs|. Kit devices placed in the bench itself are stand-ins and are left out.
 # Run from the project root:
-#   tclsh benches/meas/stress_gen.tcl benches/BENCH.sp > benches/meas/stress_BENCH.ctl
+#   tclsh benches/meas/stress_gen.tcl benches/BENCH.sp > build/stress_BENCH.ctl
 
 if {$argc != 1} { puts stderr "usage: stress_gen.tcl BENCH.sp"; exit 1 }
 set bench [lindex $argv 0]

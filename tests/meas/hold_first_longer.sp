@@ -1,0 +1,18 @@
+hold test, 200 ns hold, then 100 ns
+*------------------------------------------------------------------------------
+* hold_first_longer.sp   200 ns hold, then 100 ns
+*------------------------------------------------------------------------------
+* expect: hold_settle_ns 200 15
+vvadd  vadd  0  4.5
+vvin   vin   0  3.3
+vvghm  vghm  0  pwl 0 4.65  2.2u 4.65  2.21u 4.5  5u 4.5  5.01u 4.65  6.1u 4.65  6.11u 4.5  10u 4.5
+xdut   dut
+.subckt dut
+vhold  hold  0  pwl 0 0  2u 0  2.01u 3.3  4u 3.3  4.01u 0  6u 0  6.01u 3.3  8u 3.3  8.01u 0
+.ends
+.tran 5n 10u
+.control
+run
+.endc
+.include benches/meas/hold.ctl
+.end

@@ -1,0 +1,18 @@
+hold test, no HOLD node to read
+*------------------------------------------------------------------------------
+* hold_no_node.sp   no HOLD node to read
+*------------------------------------------------------------------------------
+* expect: fail hold_settle_ns
+vvadd  vadd  0  4.5
+vvin   vin   0  3.3
+vvghm  vghm  0  pwl 0 4.65  2.2u 4.65  2.21u 4.51  10u 4.51
+xdut   dut
+.subckt dut
+vhold  hld  0  pwl 0 0  2u 0  2.01u 3.3  4u 3.3  4.01u 0
+.ends
+.tran 5n 10u
+.control
+run
+.endc
+.include benches/meas/hold.ctl
+.end

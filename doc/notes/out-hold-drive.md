@@ -20,4 +20,4 @@ most 4.5 V above VGHM at the five corners. With VGH 10 V and VADD 4 V the capaci
 it to 5.13 V above VGHM for a few ns at slow_hot, inside the 5.5 V gate limit, and the clamp held
 5.0 V at slow_cold with the 0.4 pF version.
 
-hold_n comes from an inverter on a divider rail at VGH/3, so M_H stays off with VIN down.
+hold_n comes from an inverter on pac_ls's divider rail, so M_H stays off with VIN down.
