@@ -44,10 +44,6 @@ rvflk   vflk_s  vflk 1k
 xdut    vin vadd vgh 0 en vflk vghm  pac_gpm
 cload   vghm    0   1n
 
-* Tighter truncation-error control: with the default, one 5 ns step could
-* carry TRIP, TRIP_L and PSW across their edges together and leave the
-* DONE_L latch set by the integration, not by the circuit.
-.options trtol=1
 .tran 5n 250u
 .control
 set num_threads=1

@@ -12,7 +12,6 @@ xien    enok    enb     vin gnd  pac_logic_inv
 xivf    vf      vfb     vin gnd  pac_logic_inv
 xitr    tripb   trip    vin gnd  pac_logic_inv
 xidn    doneb   done    vin gnd  pac_logic_inv
-xisk    sinkb   sink    vin gnd  pac_logic_inv
 
 * ACT is Enable and RDY together
 xnact   actb    enok    rdy     vin gnd  pac_logic_nand2
@@ -33,9 +32,21 @@ xltn    tln     tset    tl      vin gnd  pac_logic_nor2
 * DONE is taken only while the sink really runs. Outside the fall state it
 * is held reset, so a low VGHM at the start of a delay (Enable rising with
 * VFLK low, or a short VFLK pulse during hold) cannot set it.
-xndset  dset    doneb   sinkb   tln     vin gnd  pac_logic_nor3
-xldq    dl      tln     dln     vin gnd  pac_logic_nor2
+* The reset is released one delay after TRIP_L sets, so the two latches
+* never switch together. SINK comes later anyway.
+* DONE is gated by the delayed SINK, which blanks it while the sink turns on
+* and lets its set pulse outlast SINK's fall by one delay. Gated by SINK
+* itself, the set pulse lasted 1.4 ns at fast_hot.
+xdtl    tlnd    tln     vin gnd  pac_logic_delay
+xisd    sinkdb  sinkd   vin gnd  pac_logic_inv
+xndset  dset    doneb   sinkdb  tln     vin gnd  pac_logic_nor3
+xldq    dl      tln     tlnd    dln     vin gnd  pac_logic_nor3
 xldn    dln     dset    dl      vin gnd  pac_logic_nor2
+* 55 fF on each side lets the latch ride out the kicks of the hold edge,
+* which flipped it back within 1.3 ns at fast_hot. It still sets within a
+* few ns, inside the set pulse.
+xcdl    dl      gnd     sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+xcdln   dln     gnd     sky130_fd_pr__cap_mim_m3_1  w=5  l=5
 
 *------------------------------------------------------------------------------
 * state requests
@@ -47,7 +58,11 @@ xrqs    reqs    dl      tln     vin gnd  pac_logic_nor2
 xrqh    reqh    dln     tln     vin gnd  pac_logic_nor2
 
 xnrun   runi    actb    vf      tl      vin gnd  pac_logic_nor3
-xnamp   ampi    actb    vf      dl      vin gnd  pac_logic_nor3
+* AMP_EN falls one delay after DONE_L sets. DONE falls with AMP_EN, and
+* without the delay it lasted 2 ns at fast_hot, barely longer than the
+* latch takes to set.
+xddl    dld     dl      vin gnd  pac_logic_delay
+xnamp   ampi    actb    vf      dld     vin gnd  pac_logic_nor3
 
 *------------------------------------------------------------------------------
 * non-overlap

@@ -18,11 +18,6 @@ vvadd   vadd_s  0     pwl 0 0  {t_gh + 1n} 0  {t_gh + 10u} {vadd}
 rvadd   vadd_s  vadd  0.5
 cvadd   vadd    0     1u
 
-* Tighter truncation-error control: with the default, one 5 ns step could
-* carry TRIP, TRIP_L and PSW across their edges together and leave the
-* DONE_L latch set by the integration, not by the circuit.
-.options trtol=1
-
 *------------------------------------------------------------------------------
 * device under test and gate-driver load
 *------------------------------------------------------------------------------
