@@ -25,6 +25,9 @@ xnrst   rst     act     vfb     vin gnd  pac_logic_nand2
 xnset   tset    tripb   rst     vin gnd  pac_logic_nor2
 xltq    tl      rst     tln     vin gnd  pac_logic_nor2
 xltn    tln     tset    tl      vin gnd  pac_logic_nor2
+* same margin as DONE_L, which the hold edge's kick also reset at fast_hot
+xctl    tl      gnd     sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+xctln   tln     gnd     sky130_fd_pr__cap_mim_m3_1  w=5  l=5
 
 *------------------------------------------------------------------------------
 * DONE_L

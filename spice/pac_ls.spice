@@ -34,6 +34,9 @@ xref13     ref12      ref13      gnd  sky130_fd_pr__res_high_po_0p35  l=301
 xref14     ref13      ref14      gnd  sky130_fd_pr__res_high_po_0p35  l=301
 xref15     ref14      ref15      gnd  sky130_fd_pr__res_high_po_0p35  l=301
 xref16     ref15      ibh        gnd  sky130_fd_pr__res_high_po_0p35  l=301
+* The capacitor to VGH carries this node along a VGH ramp. A 4 um square let
+* VGHC settle sooner after Enable, but lagged the ramp and put 5.7 V on a
+* latch gate at fast_hot.
 xrefcap    ibh        vgh        sky130_fd_pr__cap_mim_m3_1  w=16  l=16
 
 *------------------------------------------------------------------------------
@@ -122,6 +125,11 @@ xseton     low_on     psw        gnd        gnd        sky130_fd_pr__nfet_g5v0d1
 xsetoff    low_off    psw_n      gnd        gnd        sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xproton    cas_on     rail       low_on     gnd        sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xprotoff   cas_off    rail       low_off    gnd        sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
+* The nodes under the NMOS cascodes float once the input is off, and drift
+* above 7 V at fast_hot. PMOS diodes to the rail stop them about a threshold
+* above it. They never conduct while the node sits below the rail.
+xlimon     low_on     rail       rail       rail       sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
+xlimoff    low_off    rail       rail       rail       sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
 xcason     cas_on     vghc       pull_on    vgh        sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xcasoff    cas_off    vghc       pull_off   vgh        sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xkeepon    pull_on    pull_off   vgh        vgh        sky130_fd_pr__pfet_g5v0d10v5  w=1     l=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
@@ -166,4 +174,5 @@ xhold      gp         gate_on    vghc       vghc       sky130_fd_pr__nfet_g5v0d1
 xfastc     fast       gate_off   gp         vgh        sky130_fd_pr__pfet_g5v0d10v5  w=40    l=0.5  ad=11.6   as=11.6   pd=80.58   ps=80.58
 xfastn     fast       rail       fast_low   gnd        sky130_fd_pr__nfet_g5v0d10v5  w=16    l=0.5  ad=4.64   as=4.64   pd=32.58   ps=32.58
 xfast      fast_low   psw        gnd        gnd        sky130_fd_pr__nfet_g5v0d10v5  w=16    l=0.5  ad=4.64   as=4.64   pd=32.58   ps=32.58
+xlimfast   fast_low   rail       rail       rail       sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
 .ends

@@ -19,8 +19,9 @@ xmz        vghm       zero       gnd        gnd        sky130_fd_pr__nfet_g5v0d1
 *------------------------------------------------------------------------------
 * M_H
 *------------------------------------------------------------------------------
-* about 125 ohm at slow_hot and fast_hot (out bench), inside the 200 ohm budget
-xmh        vghm       hgate      vadd       gnd        sky130_fd_pr__nfet_g5v0d10v5  w=28    l=0.5  ad=8.12   as=8.12   pd=56.58   ps=56.58
+* 1 nF from the DONE margin to within 20 mV of VADD in 300 ns, with the body
+* 5 V below the source at fast_hot
+xmh        vghm       hgate      vadd       gnd        sky130_fd_pr__nfet_g5v0d10v5  w=48    l=0.5  ad=13.92  as=13.92  pd=96.58   ps=96.58
 
 *------------------------------------------------------------------------------
 * hold shifter input
@@ -39,6 +40,11 @@ xseton     low_on     hold       gnd        gnd        sky130_fd_pr__nfet_g5v0d1
 xsetoff    low_off    hold_n     gnd        gnd        sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xproton    cas_on     rail       low_on     gnd        sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xprotoff   cas_off    rail       low_off    gnd        sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
+* The nodes under the NMOS cascodes float once the input is off, and drift
+* above 7 V at fast_hot. PMOS diodes to the rail stop them about a threshold
+* above it. They never conduct while the node sits below the rail.
+xlimon     low_on     rail       rail       rail       sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
+xlimoff    low_off    rail       rail       rail       sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
 xcason     cas_on     vghc       pull_on    vgh        sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xcasoff    cas_off    vghc       pull_off   vgh        sky130_fd_pr__pfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xkeepon    pull_on    pull_off   vgh        vgh        sky130_fd_pr__pfet_g5v0d10v5  w=1     l=1    ad=0.29   as=0.29   pd=2.58    ps=2.58

@@ -21,8 +21,10 @@ drove DONE_L back to reset within one 1.3 ns step, and the sink ran again into t
 AMP_EN now falls one non-overlap delay after DONE_L, so DONE stays up for that delay. DONE is gated
 by the delayed SINK, which blanks it while the sink turns on and keeps the set pulse up for one
 delay after SINK falls (15 ns at fast_hot). DONE_L's reset is released one delay after TRIP_L
-sets, so the two latches never switch together. Each latch node carries 55 fF of MIM capacitance,
-so a kick from the hold edge cannot flip it within a few ns.
+sets, so the two latches never switch together. Each node of DONE_L carries 55 fF of MIM
+capacitance, so a kick from the hold edge cannot flip it within a few ns. With M_H widened (see
+the note on the hold rail), the hold edge at 62.59 us then reset TRIP_L instead, within one step,
+so TRIP_L's nodes carry the same capacitors.
 
 The same fast_hot sequence to 63 us then ran clean at 5 ns steps with the default trtol, with the
 DONE, DONE_L, SINK and HOLD edges in order. At 10 ns steps SINK still showed a 1.6 ns glitch, and

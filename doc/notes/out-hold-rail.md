@@ -19,3 +19,11 @@ sat 2 uV above VADD at the end of the hold.
 The function bench now holds the VADD level within 30 mV, and the project row hold_settle limits
 the time from HOLD rising to VGHM within 20 mV of VADD to 300 ns. A hold that ends outside that
 band counts as 1 ms. The function bench at slow_cold gave 144 ns (schematic).
+
+## 3 Settling at fast_hot
+
+With the rail mended, the function bench at fast_hot gave 330 ns from HOLD rising to VGHM within
+20 mV of VADD (schematic). VADD is 5 V there, so M_H's body sits 5 V below its source. At 28 um its
+on-resistance of about 125 ohm gave the 1 nF load a time constant of 125 ns, from about 0.23 V
+above VADD. M_H is now 48 um. The out bench then gave 74 ohm at fast_hot and 38 ohm at slow_cold
+with VGH at 10 V (schematic).
