@@ -22,7 +22,9 @@ xiact   act     actb    vin gnd  pac_logic_inv
 *------------------------------------------------------------------------------
 * Reset (VFLK high or ACT low) dominates, because set is gated by it.
 xnrst   rst     act     vfb     vin gnd  pac_logic_nand2
-xnset   tset    tripb   rst     vin gnd  pac_logic_nor2
+* rst takes the VIN side of the stack, so the middle node is never left
+* floating while rst toggles and pushed below ground by its edges
+xnset   tset    rst     tripb   vin gnd  pac_logic_nor2
 xltq    tl      rst     tln     vin gnd  pac_logic_nor2
 xltn    tln     tset    tl      vin gnd  pac_logic_nor2
 * same margin as DONE_L, which the hold edge's kick also reset at fast_hot
@@ -122,11 +124,15 @@ xmna out  a   mid  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.
 xmnb mid  b   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 .ends pac_logic_nand2
 
+* The series PMOS nodes float while the upper device is off, and the lower
+* gate's edges push them below ground. The drain junction of an off NMOS
+* stops them at a diode drop, inside the model's 5.5 V body range.
 .subckt pac_logic_nor2 out a b vin gnd
 xmpa mid  a   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmpb out  b   mid  vin  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmna out  a   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmnb out  b   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd  mid  gnd gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4  ad=0.12  as=0.12  pd=1.42  ps=1.42
 .ends pac_logic_nor2
 
 .subckt pac_logic_nor3 out a b c vin gnd
@@ -136,6 +142,8 @@ xmpc out  c   m2   vin  sky130_fd_pr__pfet_g5v0d10v5  w=6  l=0.5  ad=1.74  as=1.
 xmna out  a   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmnb out  b   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmnc out  c   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd1 m1   gnd gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmd2 m2   gnd gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4  ad=0.12  as=0.12  pd=1.42  ps=1.42
 .ends pac_logic_nor3
 
 * inverting Schmitt input, feedback devices set about 0.5 V of hysteresis

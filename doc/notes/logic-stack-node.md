@@ -16,3 +16,11 @@ off devices, among them the kick switches of pac_bgr's start-up (xmgs, xmcs), wh
 6.1 V at fast_hot. Holding the kick nodes at GND once RDY is high and in shutdown moved the worst
 case to the next such node, and one bgr_start case (fast_hot, 1 ms ramp, Enable after the ramp)
 then failed, so that change was taken back. The row vbs_stress stays listed in signoff/pending.
+
+## 3 Later change
+
+With the hold rail shared and the function bench at the default trtol, the same drift reached
+5.81 V at tt and 7.16 V at fast_hot in the middle node of TRIP_L's set gate (xnset), then 7.33 V
+at fast_hot in xgs once xnset's inputs were swapped (function bench, schematic). Every series
+PMOS node of pac_logic's NOR gates now carries the drain of a 0.42 um by 4 um NMOS held off with
+gate, source and body at GND. Its drain junction stops the node one diode drop below ground.
