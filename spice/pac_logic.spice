@@ -122,6 +122,8 @@ xmpa out  a   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.
 xmpb out  b   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmna out  a   mid  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmnb mid  b   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* drain junction stops the series node a diode drop above VIN
+xmd  mid  vin vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=4  ad=0.12  as=0.12  pd=1.42  ps=1.42
 .ends pac_logic_nand2
 
 * The series PMOS nodes float while the upper device is off, and the lower

@@ -172,6 +172,10 @@ xhold      gp         gate_on    vghc       vghc       sky130_fd_pr__nfet_g5v0d1
 * never reaches the NMOS below (a gate on VGHC passed it on, 6.8 V over the
 * NMOS cascode's gate).
 xfastc     fast       gate_off   gp         vgh        sky130_fd_pr__pfet_g5v0d10v5  w=40    l=0.5  ad=11.6   as=11.6   pd=80.58   ps=80.58
+* gate_off's fall couples into fast through xfastc's overlap while GP is
+* still at VGH, and took xfastc to 10.51 V drain to source at fast_cold.
+* 0.2 pF to ground cuts the dip.
+xfastcap   fast       gnd        sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 xfastn     fast       rail       fast_low   gnd        sky130_fd_pr__nfet_g5v0d10v5  w=16    l=0.5  ad=4.64   as=4.64   pd=32.58   ps=32.58
 xfast      fast_low   psw        gnd        gnd        sky130_fd_pr__nfet_g5v0d10v5  w=16    l=0.5  ad=4.64   as=4.64   pd=32.58   ps=32.58
 xlimfast   fast_low   rail       rail       rail       sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58

@@ -19,3 +19,11 @@ whole 250 us sequence took 238 s to 290 s a corner on one thread (signoff sim, s
 same setting sits in the include of the delay, slope, rise, iq and shutdown benches. The run time
 is over the 120 s that the architecture allows in section 5.5; that budget is missed and is not
 waived.
+
+## 3 Later change
+
+The latch flip was traced to DONE_L's lack of margin, and the circuit now carries the fix (see the
+note on the DONE_L latch). trtol = 1 is removed from the function bench and from the include of
+the whole-circuit benches. The function bench keeps its 5 ns step, because 10 ns and 20 ns steps
+still gave glitches at the hold edge at fast_hot. It now takes 176 s to 230 s of CPU a corner on
+one thread (schematic, 250 us of sequence), still over the 120 s budget.

@@ -24,3 +24,5 @@ With the hold rail shared and the function bench at the default trtol, the same 
 at fast_hot in xgs once xnset's inputs were swapped (function bench, schematic). Every series
 PMOS node of pac_logic's NOR gates now carries the drain of a 0.42 um by 4 um NMOS held off with
 gate, source and body at GND. Its drain junction stops the node one diode drop below ground.
+The series NMOS node of the NAND gates rose the other way, to 5.61 V at tt in xnrst, and carries
+the drain of a PMOS held off on VIN, which stops it one diode drop above VIN.
