@@ -22,7 +22,7 @@ reading VGH - VGHC just before the fall, and where it helped, on the whole funct
 
 | attempt | change | one period, slow_cold | function bench |
 |---|---|---|---|
-| none | 16 um square capacitor to VGH | 4.11 V | 4.35 V at slow_cold, gate stress 5.33 V at fast_hot |
+| none | 16 um square capacitor to VGH | 4.11 V | 4.35 V at slow_cold and 4.30 V at slow_hot, gate stress 5.33 V at fast_hot |
 | 1 | 8 um square | 4.50 V | 4.48 V at slow_cold, gate stress 5.495 V at fast_hot (xls.xlvoff) |
 | 2 | 4 um square | 4.59 V | 4.57 V at slow_cold, gate stress 5.73 V at fast_hot (xls.xlvoff) |
 | 3 | 16 um square, VGHC's divider at 28 of 52 diodes instead of 24 of 48 | 4.12 V | not run |
