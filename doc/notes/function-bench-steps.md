@@ -25,5 +25,7 @@ waived.
 The latch flip was traced to DONE_L's lack of margin, and the circuit now carries the fix (see the
 note on the DONE_L latch). trtol = 1 is removed from the function bench and from the include of
 the whole-circuit benches. The function bench keeps its 5 ns step, because 10 ns and 20 ns steps
-still gave glitches at the hold edge at fast_hot. It now takes 176 s to 230 s of CPU a corner on
-one thread (schematic, 250 us of sequence), still over the 120 s budget.
+still gave glitches at the hold edge at fast_hot. It now takes 203 s to 245 s of CPU a corner on
+one thread (schematic, 250 us of sequence, tt 245 s, slow_hot 233 s, fast_cold 211 s, slow_cold
+208 s, fast_hot 203 s), still over the 120 s budget. Gear integration at the same step took 200 s
+at tt and 230 s at fast_hot, so it was not kept.
