@@ -10,7 +10,7 @@ RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 STRESS  := function ls out
 STRESS_CTL := $(patsubst %,build/stress_%.ctl,$(STRESS))
 
-.PHONY: all function test meas-test stress signoff clean
+.PHONY: all function test meas-test stress signoff clean FORCE
 
 # whole circuit at the typical corner
 all: function
@@ -24,9 +24,11 @@ meas-test:
 	tclsh tests/run_meas.tcl
 
 # stress lines, one file a bench, from the block netlists
+# Always rewritten, because a planted fault's patch may leave the netlist
+# older than a copied build.
 stress: $(STRESS_CTL)
 
-build/stress_%.ctl: benches/%.sp benches/meas/stress_gen.tcl $(wildcard spice/*.spice)
+build/stress_%.ctl: benches/%.sp benches/meas/stress_gen.tcl FORCE
 	@mkdir -p build
 	tclsh benches/meas/stress_gen.tcl $< > $@.new
 	mv $@.new $@
@@ -42,3 +44,5 @@ signoff: stress
 
 clean:
 	rm -rf build
+
+FORCE:
