@@ -20,7 +20,7 @@ rdn     dn_s   done   1k
 
 * current read at the block's pin, behind the supply's own RC
 vpin    vin    vin_dut 0
-xdut    vin_dut 0 en vflk trip done rdy run cmp_en amp_en sink hold psw zero  pac_logic
+xdut    vin_dut 0 en vflk trip done rdy run cmp_en amp_en sink hold psw zero trip_reset  pac_logic
 cl1 run 0 20f
 cl2 cmp_en 0 20f
 cl3 amp_en 0 50f

@@ -7,11 +7,11 @@
 * blocks
 *------------------------------------------------------------------------------
 xbgr    vin gnd en vref vt iref1 ib ibh rdy                          pac_bgr
-xinteg  vin gnd iref1 vref run cmp_en trip                           pac_integ
+xinteg  vin gnd iref1 vref run cmp_en trip trip_reset                pac_integ
 xsink   vin gnd vghm vadd vt ib amp_en sink done                     pac_sink
 xls     vin gnd vgh ibh psw gp vghc                                  pac_ls
 xout    vgh vadd vghm gnd gp vghc hold zero                          pac_out
-xlogic  vin gnd en vflk trip done rdy run cmp_en amp_en sink hold psw zero  pac_logic
+xlogic  vin gnd en vflk trip done rdy run cmp_en amp_en sink hold psw zero trip_reset  pac_logic
 
 *------------------------------------------------------------------------------
 * estimated wire loads
@@ -26,6 +26,7 @@ cw_rdy    rdy     gnd  20f
 cw_run    run     gnd  20f
 cw_cmp    cmp_en  gnd  20f
 cw_trip   trip    gnd  20f
+cw_tres   trip_reset  gnd  20f
 cw_amp    amp_en  gnd  40f
 cw_sink   sink    gnd  40f
 cw_done   done    gnd  40f

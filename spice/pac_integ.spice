@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * pac_integ.spice   delay integrator and comparator
 *------------------------------------------------------------------------------
-.subckt pac_integ vin gnd iref1 vref run cmp_en trip
+.subckt pac_integ vin gnd iref1 vref run cmp_en trip trip_reset
 
 *------------------------------------------------------------------------------
 * K1 mirror
@@ -40,7 +40,7 @@ xmdump  mirror  runb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0
 xmrst   ramp    runb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * C_E, one MIM block, sized with the comparator's input on the ramp
-xce     ramp    gnd     sky130_fd_pr__cap_mim_m3_1  w=39.7  l=39.7
+xce     ramp    gnd     sky130_fd_pr__cap_mim_m3_1  w=39    l=39
 
 *------------------------------------------------------------------------------
 * comparator, ramp against VREF
@@ -56,7 +56,7 @@ xmtail  tail    iref1   tailm   vin     sky130_fd_pr__pfet_g5v0d10v5  w=3    l=0
 * input pair, 200 um2 each for 1.2 mV of offset sigma
 * Bodies sit on VIN, not on the tail. A body on the tail moves with it when the
 * comparator turns on, and its charge kicks C_E and VREF.
-xmina   pa      ramp    tail    vin     sky130_fd_pr__pfet_g5v0d10v5  w=100  l=2    ad=29    as=29    pd=200.6 ps=200.6
+xmina   pa      sense   tail    vin     sky130_fd_pr__pfet_g5v0d10v5  w=100  l=2    ad=29    as=29    pd=200.6 ps=200.6
 xminb   pb      vref    tail    vin     sky130_fd_pr__pfet_g5v0d10v5  w=100  l=2    ad=29    as=29    pd=200.6 ps=200.6
 
 * cascodes with gates on GND, each in its own well on its source
@@ -64,9 +64,31 @@ xminb   pb      vref    tail    vin     sky130_fd_pr__pfet_g5v0d10v5  w=100  l=2
 xmca    na      gnd     pa      pa      sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmcb    out1    gnd     pb      pb      sky130_fd_pr__pfet_g5v0d10v5  w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* load mirror, long for matching
-xmla    na      na      gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=3    l=8    ad=0.87  as=0.87  pd=6.58  ps=6.58
-xmlb    out1    na      gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=3    l=8    ad=0.87  as=0.87  pd=6.58  ps=6.58
+* load mirror
+* Wide enough that NA sits near 1.1 V. A long narrow mirror lifts NA, and with
+* it the pair's drains, until the ramp-side device runs in triode. Its gate
+* charge then changes along the ramp and bends the ramp's first half. Longer
+* units would add to OUT1 and slow the comparator.
+xmla    na      na      gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmlb    out1    na      gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* ramp input switch
+* The pair's channel forms when the tail turns on and draws about 0.14 pC
+* through the ramp-side gate. SENSE is held on GND until the tail and cascodes
+* have settled, so that charge never reaches C_E, and is then joined to the
+* ramp, which costs only SENSE's share of the first 20 mV to 30 mV.
+xmcs    connd   cmpb    vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmcr    connd   cmpb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xccon   connd   gnd     sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+xicon1  connb   connd   vin     gnd     pac_integ_inv
+xicon2  connect connb   vin     gnd     pac_integ_inv
+* the pull-down lets go before the pass switch closes, and closes after it opens
+xmgp1   gm      connd   vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmgp2   sgnd    connect gm      vin     sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmgn1   sgnd    connd   gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmgn2   sgnd    connect gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmpass  ramp    connect sense   gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmsg    sense   sgnd    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * second stage
 xm2s    out2m   cmpb    vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -88,6 +110,9 @@ xihold  holdb   hold    vin     gnd     pac_integ_inv
 xmoffa  na      cmpb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmoff1  out1    holdb   gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmoff2  out2    release vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* TRIP_L's reset clears TRIP at once, so that a new delay never starts on it
+xirst   resetb  trip_reset  vin  gnd  pac_integ_inv
+xmclr   out2    resetb  vin     vin     sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * TRIP release
 * TRIP itself ends CMP_EN through TRIP_L in pac_logic. Cleared with CMP_EN,

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * pac_logic.spice   sequencing gates, latches and non-overlap
 *------------------------------------------------------------------------------
-.subckt pac_logic vin gnd en vflk trip done rdy run cmp_en amp_en sink hold psw zero
+.subckt pac_logic vin gnd en vflk trip done rdy run cmp_en amp_en sink hold psw zero trip_reset
 
 *------------------------------------------------------------------------------
 * inputs
@@ -80,6 +80,10 @@ xor     run     runn    vin gnd  pac_logic_buf
 xoc     cmp_en  runn    vin gnd  pac_logic_buf
 xian    ampn    ampi    vin gnd  pac_logic_inv
 xoa     amp_en  ampn    vin gnd  pac_logic_buf
+
+* TRIP_L's reset, which clears TRIP in pac_integ
+xirs    rstn    rst     vin gnd  pac_logic_inv
+xors    trip_reset rstn vin gnd  pac_logic_inv
 .ends pac_logic
 
 *------------------------------------------------------------------------------

@@ -3232,8 +3232,8 @@ if st_x > st_vbs
   set st_vbs_dev = xdut.xinteg.xmtail
 end
 * xdut.xinteg.xmina
-let st_gs = abs(v(xdut.xinteg.ramp) - v(xdut.xinteg.tail))
-let st_gd = abs(v(xdut.xinteg.ramp) - v(xdut.xinteg.pa))
+let st_gs = abs(v(xdut.xinteg.sense) - v(xdut.xinteg.tail))
+let st_gd = abs(v(xdut.xinteg.sense) - v(xdut.xinteg.pa))
 let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
 if st_x > st_vg
   let st_vg = st_x
@@ -3338,6 +3338,222 @@ let st_x = vecmax(abs(0 - 0))
 if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xinteg.xmlb
+end
+* xdut.xinteg.xmcs
+let st_gs = abs(v(xdut.xinteg.cmpb) - v(vin))
+let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.connd))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmcs
+end
+let st_x = vecmax(abs(v(xdut.xinteg.connd) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmcs
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmcs
+end
+* xdut.xinteg.xmcr
+let st_gs = abs(v(xdut.xinteg.cmpb) - 0)
+let st_gd = abs(v(xdut.xinteg.cmpb) - v(xdut.xinteg.connd))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmcr
+end
+let st_x = vecmax(abs(v(xdut.xinteg.connd) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmcr
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmcr
+end
+* xdut.xinteg.xicon1.xmp
+let st_gs = abs(v(xdut.xinteg.connd) - v(vin))
+let st_gd = abs(v(xdut.xinteg.connd) - v(xdut.xinteg.connb))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xicon1.xmp
+end
+let st_x = vecmax(abs(v(xdut.xinteg.connb) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xicon1.xmp
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xicon1.xmp
+end
+* xdut.xinteg.xicon1.xmn
+let st_gs = abs(v(xdut.xinteg.connd) - 0)
+let st_gd = abs(v(xdut.xinteg.connd) - v(xdut.xinteg.connb))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xicon1.xmn
+end
+let st_x = vecmax(abs(v(xdut.xinteg.connb) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xicon1.xmn
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xicon1.xmn
+end
+* xdut.xinteg.xicon2.xmp
+let st_gs = abs(v(xdut.xinteg.connb) - v(vin))
+let st_gd = abs(v(xdut.xinteg.connb) - v(xdut.xinteg.connect))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xicon2.xmp
+end
+let st_x = vecmax(abs(v(xdut.xinteg.connect) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xicon2.xmp
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xicon2.xmp
+end
+* xdut.xinteg.xicon2.xmn
+let st_gs = abs(v(xdut.xinteg.connb) - 0)
+let st_gd = abs(v(xdut.xinteg.connb) - v(xdut.xinteg.connect))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xicon2.xmn
+end
+let st_x = vecmax(abs(v(xdut.xinteg.connect) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xicon2.xmn
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xicon2.xmn
+end
+* xdut.xinteg.xmgp1
+let st_gs = abs(v(xdut.xinteg.connd) - v(vin))
+let st_gd = abs(v(xdut.xinteg.connd) - v(xdut.xinteg.gm))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmgp1
+end
+let st_x = vecmax(abs(v(xdut.xinteg.gm) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmgp1
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmgp1
+end
+* xdut.xinteg.xmgp2
+let st_gs = abs(v(xdut.xinteg.connect) - v(xdut.xinteg.gm))
+let st_gd = abs(v(xdut.xinteg.connect) - v(xdut.xinteg.sgnd))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmgp2
+end
+let st_x = vecmax(abs(v(xdut.xinteg.sgnd) - v(xdut.xinteg.gm)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmgp2
+end
+let st_x = vecmax(abs(v(vin) - v(xdut.xinteg.gm)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmgp2
+end
+* xdut.xinteg.xmgn1
+let st_gs = abs(v(xdut.xinteg.connd) - 0)
+let st_gd = abs(v(xdut.xinteg.connd) - v(xdut.xinteg.sgnd))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmgn1
+end
+let st_x = vecmax(abs(v(xdut.xinteg.sgnd) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmgn1
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmgn1
+end
+* xdut.xinteg.xmgn2
+let st_gs = abs(v(xdut.xinteg.connect) - 0)
+let st_gd = abs(v(xdut.xinteg.connect) - v(xdut.xinteg.sgnd))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmgn2
+end
+let st_x = vecmax(abs(v(xdut.xinteg.sgnd) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmgn2
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmgn2
+end
+* xdut.xinteg.xmpass
+let st_gs = abs(v(xdut.xinteg.connect) - v(xdut.xinteg.sense))
+let st_gd = abs(v(xdut.xinteg.connect) - v(xdut.xinteg.ramp))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmpass
+end
+let st_x = vecmax(abs(v(xdut.xinteg.ramp) - v(xdut.xinteg.sense)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmpass
+end
+let st_x = vecmax(abs(0 - v(xdut.xinteg.sense)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmpass
+end
+* xdut.xinteg.xmsg
+let st_gs = abs(v(xdut.xinteg.sgnd) - 0)
+let st_gd = abs(v(xdut.xinteg.sgnd) - v(xdut.xinteg.sense))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmsg
+end
+let st_x = vecmax(abs(v(xdut.xinteg.sense) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmsg
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmsg
 end
 * xdut.xinteg.xm2s
 let st_gs = abs(v(xdut.xinteg.cmpb) - v(vin))
@@ -3518,6 +3734,60 @@ let st_x = vecmax(abs(v(vin) - v(vin)))
 if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xinteg.xmoff2
+end
+* xdut.xinteg.xirst.xmp
+let st_gs = abs(v(xdut.trip_reset) - v(vin))
+let st_gd = abs(v(xdut.trip_reset) - v(xdut.xinteg.resetb))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xirst.xmp
+end
+let st_x = vecmax(abs(v(xdut.xinteg.resetb) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xirst.xmp
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xirst.xmp
+end
+* xdut.xinteg.xirst.xmn
+let st_gs = abs(v(xdut.trip_reset) - 0)
+let st_gd = abs(v(xdut.trip_reset) - v(xdut.xinteg.resetb))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xirst.xmn
+end
+let st_x = vecmax(abs(v(xdut.xinteg.resetb) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xirst.xmn
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xirst.xmn
+end
+* xdut.xinteg.xmclr
+let st_gs = abs(v(xdut.xinteg.resetb) - v(vin))
+let st_gd = abs(v(xdut.xinteg.resetb) - v(xdut.xinteg.out2))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xinteg.xmclr
+end
+let st_x = vecmax(abs(v(xdut.xinteg.out2) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xinteg.xmclr
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xinteg.xmclr
 end
 * xdut.xinteg.xmrlp
 let st_gs = abs(v(xdut.xinteg.cmpb) - v(vin))
@@ -10539,7 +10809,79 @@ if st_x > st_vbs
   let st_vbs = st_x
   set st_vbs_dev = xdut.xlogic.xoa.xmn
 end
-echo "stress: 585 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
+* xdut.xlogic.xirs.xmp
+let st_gs = abs(v(xdut.xlogic.rst) - v(vin))
+let st_gd = abs(v(xdut.xlogic.rst) - v(xdut.xlogic.rstn))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xlogic.xirs.xmp
+end
+let st_x = vecmax(abs(v(xdut.xlogic.rstn) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xlogic.xirs.xmp
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xlogic.xirs.xmp
+end
+* xdut.xlogic.xirs.xmn
+let st_gs = abs(v(xdut.xlogic.rst) - 0)
+let st_gd = abs(v(xdut.xlogic.rst) - v(xdut.xlogic.rstn))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xlogic.xirs.xmn
+end
+let st_x = vecmax(abs(v(xdut.xlogic.rstn) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xlogic.xirs.xmn
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xlogic.xirs.xmn
+end
+* xdut.xlogic.xors.xmp
+let st_gs = abs(v(xdut.xlogic.rstn) - v(vin))
+let st_gd = abs(v(xdut.xlogic.rstn) - v(xdut.trip_reset))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xlogic.xors.xmp
+end
+let st_x = vecmax(abs(v(xdut.trip_reset) - v(vin)))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xlogic.xors.xmp
+end
+let st_x = vecmax(abs(v(vin) - v(vin)))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xlogic.xors.xmp
+end
+* xdut.xlogic.xors.xmn
+let st_gs = abs(v(xdut.xlogic.rstn) - 0)
+let st_gd = abs(v(xdut.xlogic.rstn) - v(xdut.trip_reset))
+let st_x = vecmax(st_gs + st_gd - abs(st_gs - st_gd))/2
+if st_x > st_vg
+  let st_vg = st_x
+  set st_vg_dev = xdut.xlogic.xors.xmn
+end
+let st_x = vecmax(abs(v(xdut.trip_reset) - 0))
+if st_x > st_vds
+  let st_vds = st_x
+  set st_vds_dev = xdut.xlogic.xors.xmn
+end
+let st_x = vecmax(abs(0 - 0))
+if st_x > st_vbs
+  let st_vbs = st_x
+  set st_vbs_dev = xdut.xlogic.xors.xmn
+end
+echo "stress: 604 devices, gate $st_vg_dev, vds $st_vds_dev, vbs $st_vbs_dev"
 echo "vg_max_v = $&st_vg"
 echo "vds_max_v = $&st_vds"
 echo "vbs_max_v = $&st_vbs"

@@ -22,5 +22,6 @@ architecture, section 5.1.
 ## 2 Fix
 
 VREF now reaches pac_integ through a buffer in pac_bgr (Delay: VREF lifted by the comparator).
-The main figures of the testbench still assume an ideal VREF, and the copy behind 1.2 Mohm shows
-what an unbuffered VREF would do.
+The integ testbench now takes VREF and IREF1 from pac_bgr itself, so the copy behind 1.2 Mohm was
+dropped. It prints VREF's move from before CMP_EN to the crossing (vref_err_mv), -0.5 mV to
+-1.6 mV over the five corners (schematic).
