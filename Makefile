@@ -44,5 +44,10 @@ signoff:
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
+# pac_integ drawn with the kit's generators into build/gds
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pac_integ.tcl
+
 clean:
 	rm -rf build

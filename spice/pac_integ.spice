@@ -39,8 +39,10 @@ xmdump  mirror  runb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0
 * reset switch empties C_E to 10 mV in well under the shortest line time
 xmrst   ramp    runb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* C_E, one MIM block, sized with the comparator's input on the ramp
-xce     ramp    gnd     sky130_fd_pr__cap_mim_m3_1  w=39    l=39
+* C_E, one MIM block
+* Sized on the extracted layout, whose plate overlap and wiring add about 8%
+* to the ramp, so the schematic alone gives delays about 9% short.
+xce     ramp    gnd     sky130_fd_pr__cap_mim_m3_1  w=37.1  l=37.1
 
 *------------------------------------------------------------------------------
 * comparator, ramp against VREF

@@ -52,7 +52,8 @@ figures below.
 
 Without the kick the delay testbench (schematic, C_E 39.7 um a side) gave 1.778 us at fast_cold
 to 2.377 us at slow_hot, and 2.073 us at tt. C_E was cut to 38.8 um (1.700 us to 2.267 us) and
-then set to 39.0 um, which gives the figures below, centred on 2.0 us.
+then set to 39.0 um, which gives the figures below, centred on 2.0 us on the schematic. C_E was
+later set again on the extracted layout (pac_integ: delay and comparator after extraction).
 
 | corner | delay_us |
 |---|---|
