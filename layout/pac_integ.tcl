@@ -67,6 +67,8 @@ proc mos {type w l d g s b} {
     set half [expr {[lindex [cellname property $def FIXED_BBOX] 2]/200.0}]
     set x [expr {$::cursor + $half + 2.4}]
     place $def $x 0
+
+    # the generator's contact strips, gate pad and ring edge, from the gate
     set strip [expr {$l/2.0 + 0.145}]
     set pad [expr {$type eq "n" ? 0.275 : 0.32}]
     set ring [expr {$type eq "n" ? 0.965 : 1.01}]
@@ -176,11 +178,14 @@ proc mosn {type w l diffusions gates b} {
 proc mim {size top bottom} {
     set def [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
     set x [expr {$::cursor + $size/2.0 + 0.93 + 2.0}]
-    place $def $x 0
     set half [expr {$size/2.0}]
-    stub [expr {$x - 0.73}] [expr {$half - 0.6}] $top 4
-    stub [expr {$x + $half + 0.67}] [expr {$half - 0.2}] $bottom 4
-    grow_top [expr {$half + 0.5}]
+
+    # top edge level with the MOS row, so the columns stay short
+    set y [expr {4.0 - $half}]
+    place $def $x $y
+    stub [expr {$x - 0.73}] [expr {$y + $half - 0.6}] $top 4
+    stub [expr {$x + $half + 0.67}] [expr {$y + $half - 0.2}] $bottom 4
+    grow_top [expr {$y + $half + 0.5}]
     set ::cursor [expr {$x + $half + 0.93 + 2.0}]
 }
 
@@ -208,7 +213,7 @@ mos n 1 0.5 mirror runb gnd gnd
 mos n 2 0.5 ramp runb gnd gnd
 mos n 1 0.5 ramp connect sense gnd
 mos n 1 0.5 sense sgnd gnd gnd
-mim 37.1 ramp gnd
+mim 37.3 ramp gnd
 
 #------------------------------------------------------------------------------
 # comparator input pair, ABBA with a dummy at each end
@@ -277,7 +282,9 @@ inverter release relayb
 # channel
 #------------------------------------------------------------------------------
 set ports {vin gnd iref1 vref run cmp_en trip trip_reset}
-set nets $ports
+
+# the comparator's slow nodes take the lowest tracks
+set nets [concat {out1 out2 na pa pb tail sense} $ports]
 foreach column $stubs {
     set net [lindex $column 2]
     if {[lsearch $nets $net] < 0} { lappend nets $net }

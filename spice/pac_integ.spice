@@ -41,8 +41,8 @@ xmrst   ramp    runb    gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5  w=2    l=0
 
 * C_E, one MIM block
 * Sized on the extracted layout, whose plate overlap and wiring add about 8%
-* to the ramp, so the schematic alone gives delays about 9% short.
-xce     ramp    gnd     sky130_fd_pr__cap_mim_m3_1  w=37.1  l=37.1
+* to the ramp, so the schematic alone gives delays about 8% short.
+xce     ramp    gnd     sky130_fd_pr__cap_mim_m3_1  w=37.3  l=37.3
 
 *------------------------------------------------------------------------------
 * comparator, ramp against VREF

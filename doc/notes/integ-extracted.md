@@ -25,19 +25,33 @@ devices on OUT1, OUT2 and NA over about 250 um of the row, and the cascodes' own
 
 ## 3 Fix
 
-The comparator's devices now sit together in the row, which brought the comparator delay to
-57.4 ns at tt and 71.1 ns at slow_hot (integ testbench, extracted). C_E is 37.1 um a side, set
-on the extracted layout. The delay testbench with pac_integ extracted then gives the figures
-below.
+The comparator's devices now sit together in the row, their slow nodes (OUT1, OUT2, NA, PA, PB)
+take the lowest tracks of the channel, and the MIMs are placed with their top edge level with
+the MOS row so that every column is about half as long. OUT1 fell from 24 fF to 11 fF of wiring
+and OUT2 from 43 fF to 18 fF. C_E is 37.3 um a side, set on the extracted layout. The integ and
+delay testbenches with pac_integ extracted (the other blocks schematic) give the figures below.
 
-| corner | delay_us |
-|---|---|
-| tt        | 1.988 |
-| fast_cold | 1.722 |
-| fast_hot  | 1.754 |
-| slow_cold | 2.232 |
-| slow_hot  | 2.265 |
+| corner | delay_us | ramp_us | cmp_delay_ns | ramp_kick_pct |
+|---|---|---|---|---|
+| tt        | 1.993 | 1.902 | 42.4 | 0.051  |
+| fast_cold | 1.728 | 1.649 | 33.6 | 0.494  |
+| fast_hot  | 1.759 | 1.677 | 36.5 | 0.119  |
+| slow_cold | 2.237 | 2.132 | 48.3 | 0.047  |
+| slow_hot  | 2.269 | 2.157 | 52.9 | -0.343 |
 
-The schematic alone now reads about 9% short. The comparator delay after extraction stays about
-twice the schematic's, which is above the 30 ns planned in the pacslew architecture, section 3,
-and is carried inside the delay figures above.
+The schematic alone now reads about 8% short (delay testbench at tt, 1.840 us against
+1.993 us). The comparator delay after extraction is still above the 30 ns planned in the pacslew
+architecture, section 3, and is carried inside the delay figures above.
+
+## 4 Mismatch
+
+Twenty fixed-seed mismatch samples of the integ testbench at tt (pac_integ extracted from the
+layout before the columns were shortened) give the figures below. The ramp's height above VREF
+when TRIP rises holds the comparator's offset and the spread of its own delay together. The
+ramp's slope per uA of I_REF1 holds the K1 mirror's ratio and C_E.
+
+| figure | mean | sigma |
+|---|---|---|
+| trip_level_mv, ramp above VREF at TRIP | 13.2 mV | 2.34 mV |
+| cmp_delay_ns, crossing to TRIP         | 58.3 ns | 8.5 ns, 0.43% of the delay |
+| slope_per_iref1                         |         | 0.79% of its mean |

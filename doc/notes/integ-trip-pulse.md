@@ -19,12 +19,13 @@ after CMP_EN falls and prints the time from TRIP_RESET to TRIP falling (trip_cle
 The trip_pulse testbench runs the whole circuit twice. The first run finds TRIP after VFLK falls
 at 35 us, and the second places the 40 ns pulse 10 ns after it. The delay is taken from the
 pulse's falling edge, and the project row trip_pulse holds it to 1.5 us to 2.5 us. The figures
-below are schematic.
+below are from pac_integ's schematic with C_E at 39 um, then from its extraction with C_E at
+37.3 um (pac_integ: delay and comparator after extraction).
 
-| corner | trip_us | delay_us |
-|---|---|---|
-| tt        | 1.952 | 1.991 |
-| fast_cold | 1.680 | 1.711 |
-| fast_hot  | 1.708 | 1.744 |
-| slow_cold | 2.205 | 2.258 |
-| slow_hot  | 2.233 | 2.292 |
+| corner | trip_us, schematic | delay_us, schematic | trip_us, extracted | delay_us, extracted |
+|---|---|---|---|---|
+| tt        | 1.952 | 1.991 | 1.949 | 1.989 |
+| fast_cold | 1.680 | 1.711 | 1.693 | 1.722 |
+| fast_hot  | 1.708 | 1.744 | 1.722 | 1.752 |
+| slow_cold | 2.205 | 2.258 | 2.185 | 2.234 |
+| slow_hot  | 2.233 | 2.292 | 2.214 | 2.271 |
