@@ -15,7 +15,7 @@ STRESS_CTL := $(patsubst %,build/stress_%.ctl,$(STRESS))
 # whole circuit at the typical corner
 all: function
 
-function: stress
+function: stress layout
 	$(SIGNOFF) sim signoff/pacslew.toml function --corner tt
 
 test: meas-test stress signoff
@@ -33,7 +33,7 @@ build/stress_%.ctl: benches/%.sp benches/meas/stress_gen.tcl FORCE
 	tclsh benches/meas/stress_gen.tcl $< > $@.new
 	mv $@.new $@
 
-signoff: stress
+signoff: stress layout
 	@mkdir -p build
 	@status=0; for config in $(RUNS); do \
 	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
@@ -41,6 +41,11 @@ signoff: stress
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# pac_integ drawn with the kit's generators into build/gds
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pac_integ.tcl
 
 clean:
 	rm -rf build
