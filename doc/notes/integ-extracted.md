@@ -45,13 +45,17 @@ architecture, section 3, and is carried inside the delay figures above.
 
 ## 4 Mismatch
 
-Twenty fixed-seed mismatch samples of the integ testbench at tt (pac_integ extracted from the
-layout before the columns were shortened) give the figures below. The ramp's height above VREF
-when TRIP rises holds the comparator's offset and the spread of its own delay together. The
-ramp's slope per uA of I_REF1 holds the K1 mirror's ratio and C_E.
+Twenty fixed-seed mismatch samples of the integ testbench at tt (pac_integ extracted) give the
+figures below. The ramp's height above VREF when TRIP rises holds the comparator's offset and the
+spread of its own delay together. The ramp's slope per uA of I_REF1 holds the K1 mirror's ratio
+and C_E.
 
 | figure | mean | sigma |
 |---|---|---|
-| trip_level_mv, ramp above VREF at TRIP | 13.2 mV | 2.34 mV |
-| cmp_delay_ns, crossing to TRIP         | 58.3 ns | 8.5 ns, 0.43% of the delay |
-| slope_per_iref1                         |         | 0.79% of its mean |
+| trip_level_mv, ramp above VREF at TRIP | 9.7 mV  | 2.13 mV |
+| cmp_delay_ns, crossing to TRIP         | 41.1 ns | 5.7 ns, 0.29% of the delay |
+| slope_per_iref1                         |         | 0.86% of its mean |
+| ramp_kick_pct                           |         | -0.07% to 0.13% over the samples |
+
+The delay testbench over 30 samples at tt (delay_sigma, pac_integ extracted) gives 1.882 us to
+2.200 us, a sigma/mean of 3.12% against 3%.
