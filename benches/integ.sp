@@ -37,7 +37,7 @@ ren     en_s    en      1k
 xbgr    vin 0 en vref vt iref1_b ib ibh rdy  pac_bgr
 viref1  iref1_b iref1   0
 xsink   vin 0 vadd vadd vt ib idle idle done  pac_sink
-xls     vin 0 vgh ibh idle gp vghc  pac_ls
+xls     vin 0 vgh ibh idle gp vghc rail  pac_ls
 ridle   idle    0       1k
 
 * route loads as in pac_gpm
@@ -50,6 +50,7 @@ cw_rdy    rdy     0     20f
 cw_trip   trip    0     20f
 cw_gp     gp      0     100f
 cw_vghc   vghc    0     100f
+cw_rail   rail    0     60f
 
 *------------------------------------------------------------------------------
 * controls through 1 kohm, 10 ns edges

@@ -18,17 +18,24 @@ rvgh   vgh_s   vgh     0.5
 cvgh   vgh     0       1u
 
 *------------------------------------------------------------------------------
-* bias
+* bias from pac_bgr
 *------------------------------------------------------------------------------
-* IBH sink as in pac_bgr: R_H on the shifter's 301 um segment, a VIN-gated
-* cascode, and a current-controlled source standing in for the V-to-I
-* amplifier. Enable rises at 40 us.
-vref   vref    0       pwl(0 0  40u 0  40.1u 0.6)
-vmrh   vref    rh0     0
-xrh1   rh0     rh1     0     sky130_fd_pr__res_high_po_0p35  l=301
-xrh2   rh1     0       0     sky130_fd_pr__res_high_po_0p35  l=301
-fibh   ibh_c   0       vmrh  1
-xibh   ibh     vin     ibh_c 0  sky130_fd_pr__nfet_g5v0d10v5  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Enable rises at 40 us. The bandgap's other outputs feed the blocks that use
+* them, held idle: the integrator in reset and the sink with its amplifier off.
+ven    en_s    0       pwl(0 0  40u 0  40.01u {vdd})
+ren    en_s    en      1k
+xbgr   vin 0 en vref vt iref1 ib ibh rdy  pac_bgr
+xinteg vin 0 iref1 vref idle idle trip vin  pac_integ
+xsink  vin 0 vghm vadd vt ib idle idle done  pac_sink
+ridle  idle    0       1k
+cw_vref   vref    0     40f
+cw_vt     vt      0     60f
+cw_iref1  iref1   0     30f
+cw_ib     ib      0     60f
+cw_ibh    ibh     0     60f
+cw_rdy    rdy     0     20f
+cw_trip   trip    0     20f
+cw_done   done    0     40f
 
 *------------------------------------------------------------------------------
 * logic inputs
@@ -97,7 +104,13 @@ meas tran vghc_en find drop at=79.9u
 echo "vghc_v = $&vghc_en"
 meas tran vghc_final find v(vghc) at=79.9u
 let vghc_error = abs(v(vghc) - vghc_final)
-meas tran t_settle when vghc_error=0.05 cross=last from=40u to=79.9u
+* last time VGHC stands more than 50 mV from its final level, or Enable's
+* edge when it never does
+let vghc_late = (vghc_error gt 0.05) and (time ge 40u) and (time le 79.9u)
+let t_settle = vecmax(time*vghc_late)
+if t_settle lt 40u
+  let t_settle = 40u
+end
 let vghc_settle_us = (t_settle - 40u)*1e6
 echo "vghc_settle_us = $&vghc_settle_us"
 meas tran ivgh_en avg ivgh from=75u to=79.9u
