@@ -48,11 +48,11 @@ varm    arm     0   dc 0
 bheld   0       held  i = ((v(arm) > 0.5) && (v(held) < 1)) ? 100u : 0
 cheld   held    0   1p
 bcopy   copy    0   v = v(held)
-tlate10 copy 0 late10 0  z0=50 td=2n
-rlate10 late10  0   50
-tlate50 copy 0 late50 0  z0=50 td=42n
-rlate50 late50  0   50
-bpulse  vflk_s  vflk_p  v = {vdd}*max(0, min(1, v(late10) - v(late50)))
+tbegin copy 0 begin 0  z0=50 td=2n
+rbegin begin  0   50
+tend copy 0 end 0  z0=50 td=42n
+rend end  0   50
+bpulse  vflk_s  vflk_p  v = {vdd}*max(0, min(1, v(begin) - v(end)))
 
 *------------------------------------------------------------------------------
 * device under test and load
