@@ -48,11 +48,11 @@ varm    arm     0   dc 0
 bheld   0       held  i = ((v(arm) > 0.5) && (v(held) < 1)) ? 100u : 0
 cheld   held    0   1p
 bcopy   copy    0   v = v(held)
-tbegin copy 0 begin 0  z0=50 td=2n
-rbegin begin  0   50
-tend copy 0 end 0  z0=50 td=42n
-rend end  0   50
-bpulse  vflk_s  vflk_p  v = {vdd}*max(0, min(1, v(begin) - v(end)))
+tpulse_on   copy  0  pulse_on   0  z0=50 td=2n
+rpulse_on   pulse_on   0  50
+tpulse_off  copy  0  pulse_off  0  z0=50 td=42n
+rpulse_off  pulse_off  0  50
+bpulse  vflk_s  vflk_p  v = {vdd}*max(0, min(1, v(pulse_on) - v(pulse_off)))
 
 *------------------------------------------------------------------------------
 * device under test and load
