@@ -24,3 +24,42 @@ covering run that does not exist yet is listed in signoff/pending.
 12  GP pull-down cascode gated at VGH - 4.75 V stops GP near        serious    GP driven by an inverter between VGH and VGHC, so its low    gp_drive_min_v on the function bench,
     VGH - 3.7 V                                                               level is VGHC itself and no cascode gate sits below it       gate_stress row
 === ============================================================== ========== ============================================================ =====================================
+
+Review of the first whole circuit
+---------------------------------
+
+The whole circuit was then reviewed as built. The table gives each failing case as it was run
+again here, its severity, the fix, and the row or case that covers it. Figures come from the
+schematic unless the extraction of pac_integ is named.
+
+=== ============================================================== ========== ============================================================ =====================================
+#   failing case                                                   severity   fix                                                          covered by
+=== ============================================================== ========== ============================================================ =====================================
+13  One VFLK period at slow_cold: pac_out's own divider rail sat at blocking   pac_ls's divider rail is a port of both shifters and         project row hold_settle (every
+    0.44 V, M_H's gate at 0.38 V, and VGHM stayed 0.151 V above               pac_out's divider is gone. M_H is 48 um wide, 74 ohm at      corner); function bench VADD level
+    VADD through the hold. The function bench's 0.3 V window                  fast_hot in the out bench. Settling 87 ns to 157 ns over     within 30 mV; tests in tests/meas
+    passed it.                                                                the corners (function bench).
+14  Comparator turn-on kicked C_E: the ramp extrapolated back to RUN serious    The ramp-side gate of the input pair is held on GND for      project row ramp_kick (integ bench,
+    stood at 6.4% of VREF at tt and 13% at fast_hot, and shortened            about 100 ns after CMP_EN and then joined to the ramp. The   every corner, pac_integ extracted);
+    the fast_hot delay by 12%.                                                load mirror is 8/2. ramp_kick_pct is -0.34% to 0.49% over    planted fault pair_bulk_tail
+                                                                              the corners (extracted). C_E re-centred at 37.3 um.
+15  VT and VREF kicked at each VFLK edge and after TRIP, so a delay  serious    see the entry below the table                                function bench figure vref_err_pct
+    could start against a wrong VREF.
+16  A 40 ns VFLK-high pulse 10 ns after TRIP: TRIP still high when   blocking   pac_logic gives TRIP_L's reset as TRIP_RESET and pac_integ   function bench case at 252 us (every
+    VFLK fell again, SINK turned on and VGHM fell 0.553 us after the          clears TRIP with it, 0.4 ns to 1.6 ns after it rises.         corner); project row trip_pulse
+    pulse (trip_pulse bench on a copy without the fix, tt).                                                                                (delay after the pulse, every corner)
+17  bgr_start at slow_cold over 30 mismatch samples: RDY never rose  blocking   see the entry below the table                                project row bgr_start_mc
+    in 4.
+18  Block benches drove their block from ideal sources or copies of  serious    integ, out and ls take their bias from a pac_bgr instance;   the rows on each bench; see also the
+    devices (pm_sink's VT, startup's and bgr_start's IBH load, the            out's fall is pac_sink's own, ended by its DONE. See the      entry below the table
+    integ bench's 1 uA and 0.6 V, the out and ls benches' IBH).               entry below the table for the pac_bgr benches.
+19  One period at fast_hot with a 1 ns step and the default trtol:   serious    AMP_EN falls one non-overlap delay after DONE_L, DONE is     function bench at every corner with
+    DONE lasted 2 ns and DONE_L's set pulse 1.4 ns; at 20 ns steps            gated by the delayed SINK, DONE_L's reset is released one    the default trtol
+    DONE_L set with no DONE.                                                  delay after TRIP_L sets, and both latches carry 55 fF a
+                                                                              node. trtol = 1 is gone; 5 ns steps remain.
+20  By reading: M_H's gate clamp near 5.4 V at ss, -40 C, VGH 10 V,  serious    Not shown. The out bench at slow_cold with VGH 10 V and VADD crossings ss_vgh10_vadd4 and
+    VADD 4 V; VGH - VGHC near 5.2 V on a VGH ramp with Enable high.  if shown   4 V gives 4.99 V; the function bench ramps VGH with Enable   ff_vgh10_vadd4 (hold_gate row);
+                                                                              high and gives at most 4.73 V. Nothing was changed.          function bench VGH ramp case
+23  16,000 generated stress lines committed; pac_out repeated        minor      Stress lines are written into build/ by ``make stress``      CI builds them from source; the
+    pac_ls's 48-device divider.                                               before every bench run. One divider (see 13).                planted faults rebuild them
+=== ============================================================== ========== ============================================================ =====================================
