@@ -6,55 +6,50 @@ pacslew bgr bench
 *==============================================================================
 * supplies
 *==============================================================================
-vsup   vsrc  0     pwl(0 0 10u {vdd})
-rsup   vsrc  vin   0.5
-cvin   vin   0     1u
-vghs   vghsrc  0   pwl(0 0 10u {vgh})
-rgh    vghsrc  vgh  0.5
-cvgh   vgh   0     1u
+vsup   vsrc    0     pwl(0 0 10u {vdd})
+rsup   vsrc    vin   0.5
+cvin   vin     0     1u
+vghs   vghsrc  0     pwl(0 0 10u {vgh})
+rgh    vghsrc  vgh   0.5
+cvgh   vgh     0     1u
+vadds  vaddsrc 0     pwl(0 0 10u {vadd})
+rvadd  vaddsrc vadd  0.5
+cvadd  vadd    0     1u
 
 * enable follows VIN
-ren    vin   en    1k
+ren    vin     en    1k
 
 *==============================================================================
-* block
+* block, its supply and outputs through ammeters
 *==============================================================================
-xdut   vin  0  en  vref  vt  iref1  ib  ibh  rdy  pac_bgr
+vmvin  vin     vin_b   0
+xdut   vin_b  0  en  vref  vt  iref1_b  ib_b  ibh_b  rdy  pac_bgr
+vmr    iref1   iref1_b  0
+vmb    ib      ib_b     0
+vmh    ibh     ibh_b    0
 
 *==============================================================================
-* loads
+* neighbours
 *==============================================================================
-* pac_integ K1 mirror diode, eight units
-vmr    vin   lr    0
-xlr1   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr2   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr3   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr4   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr5   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr6   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr7   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr8   lrd   lrd   lr   lr   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-vmr2   lrd   iref1  0
+* pac_integ takes I_REF1 and VREF, pac_sink VT and IB, pac_ls IBH, all held
+* in the state a delay starts in: comparator on, ramp in reset, sink
+* amplifier on and steered into its dummy, shifter pulling GP low.
+rrun   0       run     1k
+rcmp   vin     cmp_en  1k
+raen   vin     amp_en  1k
+rsnk   0       sink    1k
+rpsw   vin     psw     1k
+xinteg vin  0  iref1  vref  run  cmp_en  trip                 pac_integ
+xsink  vin  0  vgh  vadd  vt  ib  amp_en  sink  done          pac_sink
+xls    vin  0  vgh  ibh  psw  gp  vghc                        pac_ls
 
-* pac_sink bias diode and its switch, amplifier enabled
-vmb    vin   lb    0
-xlb    lbd   lbd   lb   lb   sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1    ad=5.8   as=5.8   pd=40.58   ps=40.58
-xlbs   lbs   0     lbd  lb   sky130_fd_pr__pfet_g5v0d10v5  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58    ps=8.58
-vmb2   lbs   ib    0
-
-* pac_ls resistor string, replica and cascode
-xlhr   vgh   lhr   0    sky130_fd_pr__res_high_po_0p35  l=5152
-xlhp   lhd   lhd   lhr  lhr  sky130_fd_pr__pfet_g5v0d10v5  w=160 l=0.5  ad=46.4  as=46.4  pd=320.58  ps=320.58
-xlhc   lhd   vin   lhs  0    sky130_fd_pr__nfet_g5v0d10v5  w=4   l=1    ad=1.16  as=1.16  pd=8.58    ps=8.58
-vmh    lhs   ibh   0
-
-* gate and wire loads, VREF with the comparator pair
-cvref  vref  0     0.65p
-cvt    vt    0     0.3p
-ciref1 iref1 0     30f
-cib    ib    0     60f
-cibh   ibh   0     60f
-crdy   rdy   0     20f
+* wire loads as in pac_gpm
+cw_vref   vref   0  40f
+cw_vt     vt     0  60f
+cw_iref1  iref1  0  30f
+cw_ib     ib     0  60f
+cw_ibh    ibh    0  60f
+cw_rdy    rdy    0  20f
 
 .tran 50n 150u 0 200n
 .control
@@ -63,17 +58,17 @@ run
 *------------------------------------------------------------------------------
 * measurement
 *------------------------------------------------------------------------------
-meas tran vref_v  avg v(vref)  from=130u to=150u
-meas tran vt_v    avg v(vt)    from=130u to=150u
-meas tran iref1_a avg i(vmr)   from=130u to=150u
-meas tran ib_a    avg i(vmb)   from=130u to=150u
-meas tran ibh_a   avg i(vmh)   from=130u to=150u
-meas tran isup_a  avg i(vsup)  from=130u to=150u
-meas tran rdy_v   avg v(rdy)   from=130u to=150u
+meas tran vref_v  avg v(vref)   from=130u to=150u
+meas tran vt_v    avg v(vt)     from=130u to=150u
+meas tran iref1_a avg i(vmr)    from=130u to=150u
+meas tran ib_a    avg i(vmb)    from=130u to=150u
+meas tran ibh_a   avg i(vmh)    from=130u to=150u
+meas tran ivin_a  avg i(vmvin)  from=130u to=150u
+meas tran rdy_v   avg v(rdy)    from=130u to=150u
 let iref1_ua = iref1_a*1e6
 let ib_ua    = ib_a*1e6
 let ibh_ua   = ibh_a*1e6
-let ivin_ua  = (-isup_a - iref1_a - ib_a)*1e6
+let ivin_ua  = ivin_a*1e6
 echo "vref_v = $&vref_v"
 echo "vt_v = $&vt_v"
 echo "iref1_ua = $&iref1_ua"

@@ -17,6 +17,9 @@ cvin   vin     0     1u
 vghs   vghsrc  0     pwl(0 0 {tramp} {vgh})
 rgh    vghsrc  vgh   0.5
 cvgh   vgh     0     1u
+vadds  vaddsrc 0     pwl(0 0 {tramp} {vadd})
+rvadd  vaddsrc vadd  0.5
+cvadd  vadd    0     1u
 
 * enable follows VIN, or rises 10 us after the ramp
 vens   ensrc   0     pwl(0 0 {tramp} {vdd*(1 - from_en)} {ten} {vdd*(1 - from_en)} {ten + 10n} {vdd})
@@ -28,51 +31,56 @@ ren    ensrc   en    1k
 xdut   vin  0  en  vref  vt  iref1  ib  ibh  rdy  pac_bgr
 
 *==============================================================================
-* loads
+* neighbours
 *==============================================================================
-* pac_integ K1 mirror diode, eight units
-xlr1   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr2   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr3   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr4   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr5   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr6   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr7   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
-xlr8   iref1  iref1  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16   ad=0.58  as=0.58  pd=4.58    ps=4.58
+* pac_integ takes I_REF1 and VREF, pac_sink VT and IB, pac_ls IBH, all held
+* in the state a delay starts in: comparator on, ramp in reset, sink
+* amplifier on and steered into its dummy, shifter pulling GP low.
+rrun   0       run     1k
+rcmp   vin     cmp_en  1k
+raen   vin     amp_en  1k
+rsnk   0       sink    1k
+rpsw   vin     psw     1k
+xinteg vin  0  iref1  vref  run  cmp_en  trip                 pac_integ
+xsink  vin  0  vgh  vadd  vt  ib  amp_en  sink  done          pac_sink
+xls    vin  0  vgh  ibh  psw  gp  vghc                        pac_ls
 
-* pac_sink bias diode and its switch, amplifier enabled
-xlb    lbd    lbd    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1    ad=5.8   as=5.8   pd=40.58   ps=40.58
-xlbs   ib     0      lbd  vin  sky130_fd_pr__pfet_g5v0d10v5  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58    ps=8.58
+* wire loads as in pac_gpm
+cw_vref   vref   0  40f
+cw_vt     vt     0  60f
+cw_iref1  iref1  0  30f
+cw_ib     ib     0  60f
+cw_ibh    ibh    0  60f
+cw_rdy    rdy    0  20f
 
-* pac_ls resistor string, replica and cascode
-xlhr   vgh    lhr    0    sky130_fd_pr__res_high_po_0p35  l=5152
-xlhp   lhd    lhd    lhr  lhr  sky130_fd_pr__pfet_g5v0d10v5  w=160 l=0.5  ad=46.4  as=46.4  pd=320.58  ps=320.58
-xlhc   lhd    vin    ibh  0    sky130_fd_pr__nfet_g5v0d10v5  w=4   l=1    ad=1.16  as=1.16  pd=8.58    ps=8.58
-
-* gate and wire loads, VREF with the comparator pair
-cvref  vref   0      0.65p
-cvt    vt     0      0.3p
-ciref1 iref1  0      30f
-cib    ib     0      60f
-cibh   ibh    0      60f
-crdy   rdy    0      20f
-
-* The step limit keeps a 1 ms ramp to about 500 points.
-.tran {tstop/2000} {tstop} 0 {tstop/500}
+* A 100 ns step limit follows the core after a late Enable. At 2 us, the
+* limit the 1 ms ramp had before, RDY toggled on the time step alone at
+* fast_hot.
+.tran 10n {tstop} 0 100n
 .control
 run
 let st_span = 10e-6
 let st_floor = 0.3
 
 *------------------------------------------------------------------------------
-* ready against VREF
+* ready against VREF, and the detectors when RDY stays low
 *------------------------------------------------------------------------------
 let st_end = length(time) - 1
 let st_vfin = v(vref)[st_end]
-meas tran st_trdy when v(rdy)=1.5 rise=1
-meas tran st_vrdy find v(vref) at=st_trdy
-let vref_rdy_err_pct = 100*abs(st_vrdy - st_vfin)/st_vfin
-echo "vref_rdy_err_pct = $&vref_rdy_err_pct"
+let st_rdy_top = vecmax(v(rdy))
+if st_rdy_top gt 1.5
+  meas tran st_trdy when v(rdy)=1.5 rise=1
+  meas tran st_vrdy find v(vref) at=st_trdy
+  let vref_rdy_err_pct = 100*abs(st_vrdy - st_vfin)/st_vfin
+  echo "vref_rdy_err_pct = $&vref_rdy_err_pct"
+else
+  let ok_v = v(xdut.xmain.ok)[st_end]
+  let aok_v = v(xdut.xmain.aok)[st_end]
+  let vokb_v = v(xdut.xmain.vokb)[st_end]
+  echo "ok_v = $&ok_v"
+  echo "aok_v = $&aok_v"
+  echo "vokb_v = $&vokb_v"
+end
 .endc
 .include benches/meas/started.ctl
 .end

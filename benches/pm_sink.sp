@@ -20,16 +20,25 @@ rvgh   vgh_s   vgh     0.5
 cvgh   vgh     0       1u
 
 *------------------------------------------------------------------------------
-* bias
+* bias from pac_bgr
 *------------------------------------------------------------------------------
-* V' with the n+ diffusion tilt, and one IB sink per instance as in pac_bgr
-bvt    vt      0       v = 0.6*(1 + 1.422e-3*(temper - 27))
-iib    vin     ibd     2u
-xmib   ibd     ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=8  l=4  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmiba  ib_a    ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmibb  ib_b    ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmibc  ib_c    ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmibi  ib_i    ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58   ps=4.58
+* Each sink copy takes VT and IB from a pac_bgr of its own, whose other
+* outputs run into an idle pac_integ and pac_ls.
+.subckt pm_sink_bias vin vgh vt ib
+ren    vin     en      1k
+rrun   0       run     1k
+rcmp   0       cmp_en  1k
+rpsw   0       psw     1k
+xbgr   vin  0  en  vref  vt  iref1  ib  ibh  rdy      pac_bgr
+xinteg vin  0  iref1  vref  run  cmp_en  trip      pac_integ
+xls    vin  0  vgh  ibh  psw  gp  vghc             pac_ls
+cw_vt  vt      0       60f
+cw_ib  ib      0       60f
+.ends pm_sink_bias
+xba    vin  vgh  vt_a  ib_a  pm_sink_bias
+xbb    vin  vgh  vt_b  ib_b  pm_sink_bias
+xbc    vin  vgh  vt_c  ib_c  pm_sink_bias
+xbi    vin  vgh  vt_i  ib_i  pm_sink_bias
 
 *------------------------------------------------------------------------------
 * logic inputs
@@ -49,7 +58,7 @@ vinj   inj     0       dc 0 ac 1
 vgha   vgha_s  0       {v90}
 lgha   vgha_s  vghm_a  1e6
 cla    vghm_a  0       1n
-xa     vin 0 vghm_a vadd vt ib_a amp_en sink done_a fba_amp fba_rs 0 pac_sink_core
+xa     vin 0 vghm_a vadd vt_a ib_a amp_en sink done_a fba_amp fba_rs 0 pac_sink_core
 lbra   fba_rs  fba_amp 1e6
 cbra   inj     fba_amp 1
 
@@ -57,7 +66,7 @@ cbra   inj     fba_amp 1
 vghb   vghb_s  0       {v10}
 lghb   vghb_s  vghm_b  1e6
 clb    vghm_b  0       1n
-xb     vin 0 vghm_b vadd vt ib_b amp_en sink done_b fbb_amp fbb_rs 0 pac_sink_core
+xb     vin 0 vghm_b vadd vt_b ib_b amp_en sink done_b fbb_amp fbb_rs 0 pac_sink_core
 lbrb   fbb_rs  fbb_amp 1e6
 cbrb   inj     fbb_amp 1
 
@@ -65,7 +74,7 @@ cbrb   inj     fbb_amp 1
 vghc   vghc_s  0       {v90}
 lghc   vghc_s  vghm_c  1e6
 clc    vghm_c  0       1n
-xc     vin 0 vghm_c vadd vt ib_c amp_en sinkl done_c fbc_amp fbc_rs 0 pac_sink_core
+xc     vin 0 vghm_c vadd vt_c ib_c amp_en sinkl done_c fbc_amp fbc_rs 0 pac_sink_core
 lbrc   fbc_rs  fbc_amp 1e6
 cbrc   inj     fbc_amp 1
 
@@ -79,7 +88,7 @@ xmlcp  donel_c done_c  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=
 
 * whole block, idle
 rghi   vgh     vghm_i  1k
-xidle  vin 0 vghm_i vadd vt ib_i aen_i sinkl done_i pac_sink
+xidle  vin 0 vghm_i vadd vt_i ib_i aen_i sinkl done_i pac_sink
 
 .ac dec 40 1 10g
 

@@ -19,16 +19,23 @@ rvgh   vgh_s   vgh     0.5
 cvgh   vgh     0       1u
 
 *------------------------------------------------------------------------------
-* bias
+* bias from pac_bgr
 *------------------------------------------------------------------------------
-* V' with the n+ diffusion tilt, and IB sunk by an NMOS mirror as in pac_bgr
-bvt    vt      0       v = 0.6*(1 + 1.422e-3*(temper - 27))
-iib    vin     ibd     0.5u
-xmib1  ibd     ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmib2  ib      ibd     0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
-iib2   vin     ibd2    0.5u
-xmib3  ibd2    ibd2    0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmib4  ib2     ibd2    0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=4  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Each sink copy takes VT and IB from a pac_bgr of its own, whose other
+* outputs run into an idle pac_integ and pac_ls.
+.subckt sink_bias vin vgh vt ib
+ren    vin     en      1k
+rrun   0       run     1k
+rcmp   0       cmp_en  1k
+rpsw   0       psw     1k
+xbgr   vin  0  en  vref  vt  iref1  ib  ibh  rdy      pac_bgr
+xinteg vin  0  iref1  vref  run  cmp_en  trip      pac_integ
+xls    vin  0  vgh  ibh  psw  gp  vghc             pac_ls
+cw_vt  vt      0       60f
+cw_ib  ib      0       60f
+.ends sink_bias
+xbias  vin  vgh  vt   ib   sink_bias
+xbias2 vin  vgh  vt2  ib2  sink_bias
 
 *------------------------------------------------------------------------------
 * logic inputs
@@ -63,7 +70,7 @@ xmlp   donel   done    vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=
 * static DONE trip, VGHM ramped at 0.1 V/us
 vramp  ramp_s  0       pwl(0 {vadd+0.7}  1u {vadd+0.7}  8u {vadd})
 rramp  ramp_s  vghm2   1k
-xtrip  vin 0 vghm2 vadd vt ib2 amp_en2 sink2 done2 pac_sink
+xtrip  vin 0 vghm2 vadd vt2 ib2 amp_en2 sink2 done2 pac_sink
 
 .tran 2n 8.2u
 

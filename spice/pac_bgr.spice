@@ -299,13 +299,14 @@ xiab  aokb aok   vin  gnd  pac_bgr_inv
 * vok: a PMOS diode, R_u and a PNP against three reference units. The branch
 * needs VBE plus a PMOS gate drop before it conducts, as the core amplifier
 * does, so vok holds RDY low until VIN has some margin over what the core
-* needs. It trips near 2.4 V at tt, 1.9 V at fast_hot and 2.8 V at slow_cold.
-xmu1  pu   pu    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
-xru   pu   ru    gnd  sky130_fd_pr__res_high_po_0p35  l=3440
+* needs. The PMOS pair is 16 um2 each, because at 4 um2 its mismatch alone
+* kept vok low at VIN = 3.0 V in 4 of 30 samples at slow_cold.
+xmu1  pu   pu    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xru   pu   ru    gnd  sky130_fd_pr__res_high_po_0p35  l=2580
 xmu2  ru   enp   ru2  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmu3  ru2  rdyb  qu   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xqu   gnd  gnd   qu   sky130_fd_pr__pnp_05v5_W3p40L3p40
-xmu4  ud   pu    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmu4  ud   pu    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmu5  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmu6  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmu7  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
