@@ -76,6 +76,14 @@ xd1    iref1_d  iref1_d  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16  ad=
 xd2    ib_d     ib_d     vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58
 xd3    ibh_d    ibh_d    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58
 
+* The block has a zero-current state too. Hints on each mirror gate and core
+* VREF node keep the operating point search out of it and of a state with
+* the core railed, which it entered at slow_hot.
+.nodeset v(xv.vg)={vdd - 1.1} v(xi.vg)={vdd - 1.1} v(xw.vg)={vdd - 1.1}
++ v(xj.vg)={vdd - 1.1} v(xd.vg)={vdd - 1.1}
++ v(xv.xbgr.vref_core)=0.6 v(xi.xbgr.vref_core)=0.6 v(xw.xbgr.vref_core)=0.6
++ v(xj.xbgr.vref_core)=0.6 v(xd.xmain.vref_core)=0.6
+
 .ac dec 20 1 1g
 .control
 run

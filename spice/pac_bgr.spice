@@ -55,32 +55,75 @@ xr5a  vref  a    gnd  sky130_fd_pr__res_high_po_0p35  l=10127
 xr5b  vref  b    gnd  sky130_fd_pr__res_high_po_0p35  l=9206
 
 * mirror, unit w=1 l=10 (about 60 nA)
-xm1a  a     vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm1b  a     vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm2a  b     vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm2b  b     vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3a  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3b  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3c  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3d  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm3e  vref  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmda  vg    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmdb  vg    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Each unit of the core legs and of the V' leg is four such devices, two in
+* series, for a quarter of the mismatch, because the legs' mismatch sets
+* VREF/V' and so the delay. A single w=2 l=20 device fell in another model
+* bin and carried 27% less. The plain units elsewhere on vg carry about 5%
+* more than these.
+xma1  am    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xma2  am    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xma3  am    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xma4  am    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xma5  a     vg  am   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xma6  a     vg  am   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xma7  a     vg  am   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xma8  a     vg  am   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmb1  bm    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmb2  bm    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmb3  bm    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmb4  bm    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmb5  b     vg  bm   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmb6  b     vg  bm   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmb7  b     vg  bm   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmb8  b     vg  bm   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr1  vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr2  vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr3  vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr4  vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr5  vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr6  vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr7  vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr8  vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr9  vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr10 vrm   vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr11 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr12 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr13 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr14 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr15 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr16 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr17 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr18 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr19 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmr20 vref  vg  vrm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd1  dm    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd2  dm    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd3  dm    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd4  dm    vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd5  vg    vg  dm   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd6  vg    vg  dm   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd7  vg    vg  dm   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmd8  vg    vg  dm   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * amplifier: PMOS pair in own wells, because A and B sit at VBE
 xmt1  tail  vgt   vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmt2  tail  vgt   vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmt3  tail  vgt   vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmt4  tail  vgt   vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmpa  ld    a_in  tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmpb  amp   b_in  tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58
+* 72 um2 each, because the pair's offset moves the PTAT current, which V'
+* follows fully and VREF only in part
+xmpa  ld    a_in  tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=12  l=6   ad=3.48  as=3.48  pd=24.58  ps=24.58
+xmpb  amp   b_in  tail  tail  sky130_fd_pr__pfet_g5v0d10v5  w=12  l=6   ad=3.48  as=3.48  pd=24.58  ps=24.58
 xmla  ld    ld    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmlb  amp   ld    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * gain stage into the mirror diode, sized as one load for zero systematic offset
 xmn   vg    amp_in  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xcc   cz    gnd  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xrz   amp   cz    gnd  sky130_fd_pr__res_high_po_0p35  l=330  $ zero near the mirror gate pole
+* zero near the mirror gate pole, two units of 330 um since the mirror units
+* grew fourfold
+xrza  amp   rzm   gnd  sky130_fd_pr__res_high_po_0p35  l=330
+xrzb  rzm   cz    gnd  sky130_fd_pr__res_high_po_0p35  l=330
 
 * shutdown
 xmsw  vg    enp  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -186,11 +229,23 @@ xcore  vin  gnd  enp  enn  vg  vgt  vref_core  a  a_in  b  b_in  amp  amp_in  cz
 *------------------------------------------------------------------------------
 * V', I_REF1, IBH and IB
 *------------------------------------------------------------------------------
-* V' leg
-xmv1  vt_core  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmv2  vt_core  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmv3  vt_core  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmv4  vt_core  vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* V' leg, four units built as the VREF leg
+xmv1   vtm      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv2   vtm      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv3   vtm      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv4   vtm      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv5   vtm      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv6   vtm      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv7   vtm      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv8   vtm      vg  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv9   vt_core  vg  vtm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv10  vt_core  vg  vtm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv11  vt_core  vg  vtm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv12  vt_core  vg  vtm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv13  vt_core  vg  vtm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv14  vt_core  vg  vtm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv15  vt_core  vg  vtm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmv16  vt_core  vg  vtm  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=10  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xr4   vt_core  gnd  gnd  sky130_fd_pr__res_high_po_0p35  l=2512
 
 * I_REF1 = V'/R_T, R_T n+ diffusion
@@ -259,15 +314,23 @@ xmpd3 kp   kp    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4    ad=0.29  as
 xmpd4 kp   kp    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmpd5 kp   kp    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* mirror gate kick, four units, until ok
+* mirror gate kick, eight units, until ok
 xmg1  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmg2  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmg3  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmg4  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmg5  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmg6  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmg7  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmg8  kg   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 * The ready switch sits on vg, so it opens before ok falls and the kick node
 * never shares its charge with the mirror gate.
 xmgr  vg   rdyb  kgs  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmgs  kgs  okb   kg   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Once ready, both nodes of the switch pair are held at GND. Left floating
+* between off devices, they drifted 6 V from GND at fast_hot.
+xmgk  kg   rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmgq  kgs  rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * amplifier output kick, roughly 1 uA into the compensation capacitor, until
 * aok. Charging cz rather than amp keeps the drop across the zero resistor out

@@ -37,8 +37,10 @@ xmb4u   pt     aen    vin    vin    sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5 
 
 * sink amplifier, PMOS pair into NMOS mirrors
 xmat    tail   pt     vin    vin    sky130_fd_pr__pfet_g5v0d10v5  w=20    l=1    ad=5.8     as=5.8     pd=40.58   ps=40.58  $ 10 uA
-xma1    f1     fb_amp tail   tail   sky130_fd_pr__pfet_g5v0d10v5  w=40    l=2    ad=11.6    as=11.6    pd=80.58   ps=80.58  $ bulk on source, low offset
-xma2    f2     vt     tail   tail   sky130_fd_pr__pfet_g5v0d10v5  w=40    l=2    ad=11.6    as=11.6    pd=80.58   ps=80.58
+* The pair's wells sit on VIN. With the wells on the tail, the tail's step
+* at AMP_EN reached VT through the gate and lifted it by 35% to 45%.
+xma1    f1     fb_amp tail   vin    sky130_fd_pr__pfet_g5v0d10v5  w=40    l=2    ad=11.6    as=11.6    pd=80.58   ps=80.58
+xma2    f2     vt     tail   vin    sky130_fd_pr__pfet_g5v0d10v5  w=40    l=2    ad=11.6    as=11.6    pd=80.58   ps=80.58
 xma3d   f1     f1     gnd    gnd    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=4    ad=2.32    as=2.32    pd=16.58   ps=16.58
 xma3    n3     f1     gnd    gnd    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=4    ad=2.32    as=2.32    pd=16.58   ps=16.58
 xma4d   f2     f2     gnd    gnd    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=4    ad=2.32    as=2.32    pd=16.58   ps=16.58
