@@ -90,8 +90,8 @@ xmlcp  donel_c done_c  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=
 rghi   vgh     vghm_i  1k
 xidle  vin 0 vghm_i vadd vt_i ib_i aen_i sinkl done_i pac_sink
 
-* pac_bgr has a zero-current state too. A hint on each mirror gate keeps the
-* operating point search out of it, which failed at fast_hot without one.
+* pac_bgr has a zero-current state too, so each mirror gate gets a hint.
+* At fast_hot the operating point search still fails with it.
 .nodeset v(xba.xbgr.vg)={vdd - 1.2} v(xbb.xbgr.vg)={vdd - 1.2} v(xbc.xbgr.vg)={vdd - 1.2}
 + v(xbi.xbgr.vg)={vdd - 1.2}
 
