@@ -31,16 +31,19 @@ vmh    ibh     ibh_b    0
 *==============================================================================
 * neighbours
 *==============================================================================
-* pac_integ takes I_REF1 and VREF, pac_sink VT and IB, pac_ls IBH, all held
-* in the state a delay starts in: comparator on, ramp in reset, sink
+* pac_integ takes I_REF1 and VREF, pac_sink VT and IB, pac_ls IBH. They sit
+* in the state pac_logic keeps while RDY is low, and from 60 us, long after
+* RDY, in the state a delay starts in: comparator on, ramp in reset, sink
 * amplifier on and steered into its dummy, shifter pulling GP low.
+vdelay delay_s 0       pwl(0 0  60u 0  60.01u {vdd})
+vreset reset_s 0       pwl(0 {vdd}  60u {vdd}  60.01u 0)
 rrun   0       run     1k
-rcmp   vin     cmp_en  1k
-raen   vin     amp_en  1k
+rcmp   delay_s cmp_en  1k
+raen   delay_s amp_en  1k
 rsnk   0       sink    1k
-rpsw   vin     psw     1k
+rpsw   delay_s psw     1k
 xinteg vin  0  iref1  vref  run  cmp_en  trip trip_reset                 pac_integ
-rtres  0       trip_reset  1k
+rtres  reset_s trip_reset  1k
 xsink  vin  0  vgh  vadd  vt  ib  amp_en  sink  done          pac_sink
 xls    vin  0  vgh  ibh  psw  gp  vghc rail                        pac_ls
 

@@ -3,7 +3,9 @@ pacslew sink bench
 * sink.sp   discharge slope, DONE trip and idle current
 *------------------------------------------------------------------------------
 
-.param tfall = {3.05u + (vgh - vadd)*0.2u}
+* SINK ends at DONE in the control section; tfall only bounds a sink whose
+* DONE never comes
+.param tfall = {3.05u + (vgh - vadd)*0.4u}
 
 *------------------------------------------------------------------------------
 * supplies
@@ -23,11 +25,10 @@ cvgh   vgh     0       1u
 *------------------------------------------------------------------------------
 * Each sink copy takes VT and IB from a pac_bgr of its own, whose other
 * outputs run into an idle pac_integ and pac_ls.
-.subckt sink_bias vin vgh vt ib
+.subckt sink_bias vin vgh vt ib psw gp vghc rail
 ren    vin     en      1k
 rrun   0       run     1k
 rcmp   0       cmp_en  1k
-rpsw   0       psw     1k
 xbgr   vin  0  en  vref  vt  iref1  ib  ibh  rdy      pac_bgr
 xinteg vin  0  iref1  vref  run  cmp_en  trip trip_reset      pac_integ
 rtres  vin     trip_reset  1k
@@ -35,8 +36,9 @@ xls    vin  0  vgh  ibh  psw  gp  vghc rail             pac_ls
 cw_vt  vt      0       60f
 cw_ib  ib      0       60f
 .ends sink_bias
-xbias  vin  vgh  vt   ib   sink_bias
-xbias2 vin  vgh  vt2  ib2  sink_bias
+xbias  vin  vgh  vt   ib   psw   gp   vghc   rail   sink_bias
+xbias2 vin  vgh  vt2  ib2  psw2  gp2  vghc2  rail2  sink_bias
+rpsw2  psw2    0       1k
 
 *------------------------------------------------------------------------------
 * logic inputs
@@ -44,7 +46,14 @@ xbias2 vin  vgh  vt2  ib2  sink_bias
 vaen   aen_s   0       pwl(0 0  1u 0  1.01u {vdd}  {tfall+0.2u} {vdd}  {tfall+0.21u} 0)
 raen   aen_s   amp_en  1k
 vsnk   snk_s   0       pwl(0 0  3u 0  3.01u {vdd}  {tfall} {vdd}  {tfall+10n} 0)
-rsnk   snk_s   sink    1k
+vstop  stop    0       dc 1
+bsnk   snk_g   0       v = v(snk_s)*v(stop)
+rsnk   snk_g   sink    1k
+* M_P on until just before the fall
+vpsw   psw_s   0       pwl(0 {vdd}  2.98u {vdd}  2.99u 0)
+rpsw   psw_s   psw     1k
+rhold  hold    0       1k
+rzero  zero    0       1k
 vaen2  aen2_s  0       pwl(0 0  1u 0  1.01u {vdd})
 raen2  aen2_s  amp_en2 1k
 rsnk2  sink2   0       1k
@@ -52,9 +61,11 @@ rsnk2  sink2   0       1k
 *------------------------------------------------------------------------------
 * output and its precharge
 *------------------------------------------------------------------------------
-* The PMOS switch stands in for M_P and holds VGHM at VGH until just before the fall.
-vgp    gp      0       pwl(0 {vgh-4.75}  2.98u {vgh-4.75}  2.99u {vgh})
-xmp    vghm_l  gp      vgh   vgh   sky130_fd_pr__pfet_g5v0d10v5  w=400  l=0.5  ad=116  as=116  pd=800.6  ps=800.6
+* pac_out holds VGHM at VGH through M_P until just before the fall
+xout   vgh  vadd  vghm_l  0  gp  vghc  rail  hold  zero  pac_out
+cw_gp  gp      0       100f
+cw_vghc vghc   0       100f
+cw_rail rail   0       60f
 cload  vghm_l  0       1n
 vmghm  vghm_l  vghm    0
 
@@ -65,8 +76,10 @@ vmvin  vin     vin_d   0
 vmvadd vadd    vadd_d  0
 vmsub  sub     0       0
 xdut   vin_d 0 vghm vadd_d vt ib amp_en sink done fb fb sub pac_sink_core
-xmln   donel   done    0     0     sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmlp   donel   done    vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* DONE drives pac_logic's input, the logic itself held off
+xlogic vin 0 lo lo lo done lo l_run l_cmp l_amp l_sink l_hold l_psw l_zero l_tres  pac_logic
+rlo    lo      0       1k
+cw_done done   0       40f
 
 * static DONE trip, VGHM ramped at 0.1 V/us
 vramp  ramp_s  0       pwl(0 {vadd+0.7}  1u {vadd+0.7}  8u {vadd})
@@ -78,7 +91,17 @@ xtrip  vin 0 vghm2 vadd vt2 ib2 amp_en2 sink2 done2 pac_sink
 .control
 save v(vin) v(vadd) v(vgh) v(vghm) v(vt) v(fb) v(sink) v(amp_en) v(done) v(vghm2) v(done2) v(xdut.x) v(xdut.ga)
 + i(vmghm) i(vmvin) i(vmvadd) i(vmsub)
+
+* SINK ends at DONE, as pac_logic would end it
+stop when time > 3.1u
 run
+delete all
+let half = v(vin)[length(v(vin)) - 1]/2
+stop when v(done) > $&half
+resume
+alter vstop dc = 0
+delete all
+resume
 
 *------------------------------------------------------------------------------
 * measurement

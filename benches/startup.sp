@@ -28,15 +28,15 @@ xdut   vin  0  en  vref  vt  iref1  ib  ibh  rdy  pac_bgr
 * neighbours
 *==============================================================================
 * pac_integ takes I_REF1 and VREF, pac_sink VT and IB, pac_ls IBH, all held
-* in the state a delay starts in: comparator on, ramp in reset, sink
-* amplifier on and steered into its dummy, shifter pulling GP low.
+* in the state pac_logic keeps while RDY is low: comparator off, ramp in
+* reset, sink amplifier off, shifter holding GP high.
 rrun   0       run     1k
-rcmp   vin     cmp_en  1k
-raen   vin     amp_en  1k
+rcmp   0       cmp_en  1k
+raen   0       amp_en  1k
 rsnk   0       sink    1k
-rpsw   vin     psw     1k
+rpsw   0       psw     1k
 xinteg vin  0  iref1  vref  run  cmp_en  trip trip_reset                 pac_integ
-rtres  0       trip_reset  1k
+rtres  vin     trip_reset  1k
 xsink  vin  0  vgh  vadd  vt  ib  amp_en  sink  done          pac_sink
 xls    vin  0  vgh  ibh  psw  gp  vghc rail                        pac_ls
 
