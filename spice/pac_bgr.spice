@@ -300,7 +300,7 @@ xmr5  rn   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as
 xmr6  rn   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * mirror gates clamped off with the reference, else they decay slowly
-xmrz  rn   rdyd   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmrz  rn   rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmre  rn   enn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmpe  kp   enp   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
@@ -329,15 +329,15 @@ xmgr  vg   rdyb  kgs  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as
 xmgs  kgs  okb   kg   gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 * Once ready, both nodes of the switch pair are held at GND. Left floating
 * between off devices, they drifted 6 V from GND at fast_hot.
-xmgk  kg   rdyd   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
-xmgq  kgs  rdyd   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmgk  kg   rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmgq  kgs  rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * amplifier output kick, roughly 1 uA into the compensation capacitor, until
 * aok. Charging cz rather than amp keeps the drop across the zero resistor out
 * of what aok sees. The switches sit in the source, and ks2 is held at GND
 * once the kick ends, so nothing couples through the kick device afterwards.
 xmks  ks1  aok   vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmkr  ks2  rdyd   ks1  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmkr  ks2  rdy   ks1  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmkz  ks2  aok   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58   ps=1.58
 xmko  cz   kp    ks2  vin  sky130_fd_pr__pfet_g5v0d10v5  w=6    l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
 
@@ -345,9 +345,9 @@ xmko  cz   kp    ks2  vin  sky130_fd_pr__pfet_g5v0d10v5  w=6    l=1    ad=1.74  
 xmc1  dc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmc2  dc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmc3  dc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmcs  det  rdyd   dc   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmcs  det  rdy   dc   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmct  det  rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmcr  det  rdyd   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmcr  det  rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmce  det  enn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xiok  okb  det   vin  gnd  pac_bgr_inv
 xiob  ok   okb   vin  gnd  pac_bgr_inv
@@ -373,7 +373,7 @@ xmu4  ud   pu    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=8    ad=0.58  
 xmu5  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmu6  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmu7  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmu8  ud   rdyd   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmu8  ud   rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmu9  ud   enn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xivk  vokb ud    vin  gnd  pac_bgr_inv
 
@@ -381,9 +381,9 @@ xivk  vokb ud    vin  gnd  pac_bgr_inv
 * ready
 *------------------------------------------------------------------------------
 * One core unit charges ct while ok, aok and vok are all high, and any of
-* them low empties it. The Schmitt edge turns rdyb fully low before the
-* delayed ready shuts the detectors. RDY then holds ct charged through the
-* same unit until enable low.
+* them low empties it. The Schmitt edge turns rdyb fully low before rdy shuts
+* the detectors. RDY then holds ct charged through the same unit until enable
+* low.
 xmtc  tc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmto  to   okb   tc   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmta  tv   aokb  to   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -397,16 +397,6 @@ xmt3  td   rdyb  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145 
 xct   tm   gnd  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 xirb  rdyb tm    vin  gnd  pac_bgr_schmitt
 xird  rdy  rdyb  vin  gnd  pac_bgr_inv
-
-* The detectors and the clamps of the kicks and the reference let go on a copy
-* of RDY about 150 ns late, once rdyb is fully low and the ready switch open.
-* Shut by RDY itself, a detector could fall while rdyb was still high, empty
-* ct again or pull the mirror gate to GND through the ready switch, and the
-* core was then left dead with RDY high.
-xrdl  rdy   rdyr  gnd  sky130_fd_pr__res_high_po_0p35  l=500
-xcdl  rdyr  gnd   sky130_fd_pr__cap_mim_m3_1  w=15  l=15
-xidb  rdydb rdyr  vin  gnd  pac_bgr_inv
-xidd  rdyd  rdydb vin  gnd  pac_bgr_inv
 .ends pac_bgr_main
 
 *==============================================================================

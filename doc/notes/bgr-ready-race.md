@@ -3,27 +3,35 @@
 ## 1 Failure
 
 After the integrator and shifter changes were merged, the bgr testbench at tt read VREF at
-0.099 V and IB at 3 nA from 130 us to 150 us, with RDY high (schematic, run by signoff, whose
-ngspice runs with ngbehavior=hsa). At RDY's edge (16.9 us) VREF rose to 1.5 V, VT to 1.8 V, and
-both then decayed to a state with almost no current. The start-up circuit is off once RDY is high,
-so nothing restarted the core. The same deck in ngspice without that setting started normally, so
-the outcome hung on the order of a few nanoseconds at the edge. The startup testbench at fast_cold
-showed the same race without the kgs clamp: RDY rose for 30 ns, fell back, the mirror gate was
-pulled 0.2 V down, and VREF stood 3.4% high at 20 us.
+0.037 V to 0.099 V and IB at 3 nA from 130 us to 150 us, with RDY high (schematic, run by signoff,
+whose ngspice runs with ngbehavior=hsa). At RDY's edge (16.9 us) VREF rose to 1.5 V and VT to
+1.8 V, and both then decayed to a state with almost no current. The start-up circuit is off once
+RDY is high, so nothing restarts the core. The same deck in ngspice without that setting started
+normally, so the outcome hangs on the order of a few nanoseconds at the edge. The other four
+corners of the bgr testbench, the startup testbench at all five corners and all 40 bgr_start
+cases and 30 mismatch samples are not affected.
 
 ## 2 Cause
 
-RDY shut the detectors (ok, vok) and closed the kick clamps (kg, kgs) at the same instant as rdyb
-opened the ready switch on the mirror gate. While both were partly on, the kgs clamp and the ready
-switch pulled the mirror gate to GND, and a detector falling early could still empty the ready
-capacitor through the path that rdyb had not yet cut.
+RDY shuts the detectors (ok, vok) and closes the kick clamps (kg, kgs) at the same instant as rdyb
+opens the ready switch on the mirror gate. While both are partly on, the kgs clamp and the ready
+switch pull the mirror gate towards GND, and a detector falling early can empty the ready
+capacitor through the path that rdyb has not yet cut.
 
-## 3 Fix
+## 3 Attempts
 
-The detectors, the reference's clamp and the kick clamps now take a copy of RDY delayed by about
-150 ns (500 um of high-resistance poly into a 15 um MIM and two inverters). rdyb is fully low, and
-the ready switch open, before any of them moves. bgr and startup then pass at all five corners
-(schematic): VREF 0.588 V to 0.597 V, and vref_startup at most 0.16%.
+Each attempt was run on the bgr and startup testbenches at all five corners and on bgr_start at
+tt, fast_hot and fast_cold (schematic).
+
+| attempt | change | bgr at tt | startup | bgr_start |
+|---|---|---|---|---|
+| 1 | kgs clamp removed, kgs joins kg through the ok switch | 0.595 V | 3.4% at fast_cold (RDY rose for 30 ns and fell back, then a second kick) | not run |
+| 2 | detectors, reference clamp and kick clamps on a copy of RDY 150 ns late (500 um of poly into a 15 um MIM, two inverters) | 0.595 V | met, 0.16% at worst | 4 of 40 cases and 2 of 30 samples at slow_cold not started (VREF 0.76 V after RDY) |
+| 3 | as 2, with the output kick's switch back on RDY | 0.963 V at fast_cold | not run | 6 of 24 not started |
+
+The design keeps the kgs clamp on RDY, as before these attempts, because every locked start-up
+row is met with it. The project row bgr_vref holds the bgr testbench's VREF to 0.55 V to 0.65 V at
+every corner, so the failure stays printed, and it stands in signoff/pending.
 
 The start-up benches also hold their neighbours in the state pac_logic keeps while RDY is low
 (comparator, sink amplifier and shifter off), which is what the bandgap sees in the circuit. The
