@@ -1,9 +1,10 @@
 #------------------------------------------------------------------------------
 # pac_bgr.tcl   bandgap, converters and ready detector layout
 #------------------------------------------------------------------------------
-# Every device is a kit generator cell in one row. Each terminal rises on a
-# metal3 column (metal4 for MIM plates) to a metal2 track of its net in the
-# channel above the row.
+# Every device is a kit generator cell, in rows stacked upwards. Each terminal
+# rises on a metal3 column (metal4 for MIM plates) to a metal2 track of its net
+# in the channel above its row. A net in more than one channel joins them on a
+# metal3 spine left of the rows.
 
 set out build/gds/pac_bgr.gds
 file mkdir [file dirname $out]
@@ -15,14 +16,10 @@ file mkdir [file dirname $out]
 # resistor:  kind name w l strips a b (l is the whole length, in equal strips)
 # PNP:       kind name - - - emitter base collector
 # MIM:       kind name w l - top bottom
-# Consecutive MOS rows of one size, gate and body share diffusions in one
-# cell where l is 2 um or more. The mirror units that make VREF and V' are
-# four devices each, interdigitated between two dummies.
+# "row" starts the next row. Consecutive MOS rows of one size, gate and body
+# share diffusions in one cell where l is 2 um or more. The mirror units that
+# make VREF and V' are four devices each, interdigitated between two dummies.
 set devices {
-    p    ien_mp      1     0.5    -     enn         en          vin         vin
-    n    ien_mn      0.5   0.5    -     enn         en          gnd         gnd
-    p    iep_mp      1     0.5    -     enp         enn         vin         vin
-    n    iep_mn      0.5   0.5    -     enp         enn         gnd         gnd
     pnp  core_q1     -     -      -     a           gnd         gnd
     pnp  core_q2     -     -      -     core_c      gnd         gnd
     pnp  core_q3     -     -      -     core_c      gnd         gnd
@@ -36,6 +33,23 @@ set devices {
     hpo  core_r3     0.35  1929   20    vref_core   gnd
     hpo  core_r5a    0.35  10127  100   vref_core   a
     hpo  core_r5b    0.35  9206   100   vref_core   b
+    hpo  core_rza    0.35  330    4     amp         core_rzm
+    hpo  core_rzb    0.35  330    4     core_rzm    cz
+    hpo  r4          0.35  2512   20    vt_core     gnd
+    nd   rt          0.5   2701   20    nt          gnd
+    hpo  rh1         0.35  301    4     nh          nh1
+    hpo  rh2         0.35  301    4     nh1         gnd
+    hpo  br_rz       0.35  275    4     vref        br_oz
+    hpo  rk          0.35  4300   40    vin         rk
+    hpo  ru          0.35  2580   24    pu          ru
+    pnp  qu          -     -      -     qu          gnd         gnd
+    mim  core_cc     30    30     -     cz          gnd
+    mim  vt_cc       20    20     -     vt_drv      gnd
+    mim  vh_cc       20    20     -     vh_drv      gnd
+    mim  br_cc       16    16     -     br_oz       br_n2
+    mim  bt_cc       10    10     -     bt_drv      gnd
+    mim  ct          10    10     -     tm          gnd
+    row
     p    dummy1      1     10     -     vin         vin         vin         vin
     p    mv1         1     10     -     vtm         vg          vin         vin
     p    mv9         1     10     -     vt_core     vg          vtm         vin
@@ -98,6 +112,11 @@ set devices {
     p    mv16        1     10     -     vt_core     vg          vtm         vin
     p    mv8         1     10     -     vtm         vg          vin         vin
     p    dummy2      1     10     -     vin         vin         vin         vin
+    row
+    p    ien_mp      1     0.5    -     enn         en          vin         vin
+    n    ien_mn      0.5   0.5    -     enn         en          gnd         gnd
+    p    iep_mp      1     0.5    -     enp         enn         vin         vin
+    n    iep_mn      0.5   0.5    -     enp         enn         gnd         gnd
     p    core_mt1    1     10     -     core_tail   vg          vin         vin
     p    core_mt2    1     10     -     core_tail   vg          vin         vin
     p    core_mt3    1     10     -     core_tail   vg          vin         vin
@@ -107,33 +126,24 @@ set devices {
     n    core_mla    2     10     -     core_ld     core_ld     gnd         gnd
     n    core_mlb    2     10     -     amp         core_ld     gnd         gnd
     n    core_mn     2     10     -     vg          amp         gnd         gnd
-    mim  core_cc     30    30     -     cz          gnd
-    hpo  core_rza    0.35  330    4     amp         core_rzm
-    hpo  core_rzb    0.35  330    4     core_rzm    cz
     p    core_msw    1     0.5    -     vg          enp         vin         vin
     n    core_mso    1     0.5    -     amp         enn         gnd         gnd
-    hpo  r4          0.35  2512   20    vt_core     gnd
     p    vt_mt1      1     10     -     vt_tail     vg          vin         vin
     p    vt_mt2      1     10     -     vt_tail     vg          vin         vin
     p    vt_mpa      4     2      -     vt_ld       vt_core     vt_tail     vin
     p    vt_mpb      4     2      -     vt_drv      nt          vt_tail     vin
     n    vt_mla      1     10     -     vt_ld       vt_ld       gnd         gnd
     n    vt_mlb      1     10     -     vt_drv      vt_ld       gnd         gnd
-    mim  vt_cc       20    20     -     vt_drv      gnd
     n    vt_mf       10    1      -     iref1       vt_drv      nt          gnd
     n    vt_mso      1     0.5    -     vt_drv      enn         gnd         gnd
-    nd   rt          0.5   2701   20    nt          gnd
     p    vh_mt1      1     10     -     vh_tail     vg          vin         vin
     p    vh_mt2      1     10     -     vh_tail     vg          vin         vin
     p    vh_mpa      4     2      -     vh_ld       vref_core   vh_tail     vin
     p    vh_mpb      4     2      -     vh_drv      nh          vh_tail     vin
     n    vh_mla      1     10     -     vh_ld       vh_ld       gnd         gnd
     n    vh_mlb      1     10     -     vh_drv      vh_ld       gnd         gnd
-    mim  vh_cc       20    20     -     vh_drv      gnd
     n    vh_mf       10    1      -     ibh         vh_drv      nh          gnd
     n    vh_mso      1     0.5    -     vh_drv      enn         gnd         gnd
-    hpo  rh1         0.35  301    4     nh          nh1
-    hpo  rh2         0.35  301    4     nh1         gnd
     p    mb1         1     10     -     nbd         vg          vin         vin
     p    mb2         1     10     -     nbd         vg          vin         vin
     n    mbd         2     10     -     nbd         nbd         gnd         gnd
@@ -152,8 +162,6 @@ set devices {
     p    br_mo3      1     10     -     vref        vg          vin         vin
     p    br_mo4      1     10     -     vref        vg          vin         vin
     n    br_mn       4     2      -     vref        br_n2       gnd         gnd
-    hpo  br_rz       0.35  275    4     vref        br_oz
-    mim  br_cc       16    16     -     br_oz       br_n2
     n    br_msh      1     0.5    -     br_n2       enn         gnd         gnd
     n    br_msp      1     0.5    -     vref        enn         gnd         gnd
     p    bt_mt1      1     10     -     bt_tail     vg          vin         vin
@@ -162,14 +170,13 @@ set devices {
     p    bt_mpb      8     4      -     bt_drv      vt          bt_tail     vin
     n    bt_mla      4     8      -     bt_ld       bt_ld       gnd         gnd
     n    bt_mlb      4     8      -     bt_drv      bt_ld       gnd         gnd
-    mim  bt_cc       10    10     -     bt_drv      gnd
     n    bt_mf       10    1      -     vin         bt_drv      vt          gnd
+    row
     n    bt_ms1      2     10     -     vt          nbd         gnd         gnd
     n    bt_ms2      2     10     -     vt          nbd         gnd         gnd
     n    bt_ms3      2     10     -     vt          nbd         gnd         gnd
     n    bt_ms4      2     10     -     vt          nbd         gnd         gnd
     n    bt_mso      1     0.5    -     bt_drv      enn         gnd         gnd
-    hpo  rk          0.35  4300   40    vin         rk
     n    mra         1     0.5    -     rk          enp         rs          gnd
     n    mrb         1     0.5    -     rs          rdyb        rn          gnd
     n    mr1         1     4      -     rn          rn          gnd         gnd
@@ -224,10 +231,8 @@ set devices {
     p    iab_mp      1     0.5    -     aokb        aok         vin         vin
     n    iab_mn      0.5   0.5    -     aokb        aok         gnd         gnd
     p    mu1         2     8      -     pu          pu          vin         vin
-    hpo  ru          0.35  2580   24    pu          ru
     n    mu2         1     0.5    -     ru          enp         ru2         gnd
     n    mu3         1     0.5    -     ru2         rdyb        qu          gnd
-    pnp  qu          -     -      -     qu          gnd         gnd
     p    mu4         2     8      -     ud          pu          vin         vin
     n    mu5         1     4      -     ud          rn          gnd         gnd
     n    mu6         1     4      -     ud          rn          gnd         gnd
@@ -246,7 +251,6 @@ set devices {
     n    mt2         0.5   0.5    -     tm          aokb        td          gnd
     n    mt4         0.5   0.5    -     tm          vokb        td          gnd
     n    mt3         0.5   0.5    -     td          rdyb        gnd         gnd
-    mim  ct          10    10     -     tm          gnd
     p    irb_mp1     1     0.5    -     irb_p1      tm          vin         vin
     p    irb_mp2     1     0.5    -     rdyb        tm          irb_p1      vin
     p    irb_mp3     1     0.5    -     gnd         rdyb        irb_p1      vin
@@ -266,21 +270,34 @@ drc off
 load pac_bgr
 set stubs {}
 set cursor 0.0
-set top_y 0.0
+set row 0
+set top_y(0) 0.0
+set bottom_y(0) 0.0
+set drawing(0) {}
 
 #==============================================================================
 # drawing helpers, in um
 #==============================================================================
 proc um {value} { return [format %.3fum [expr {round($value*200)/200.0}]] }
 
+# a row is drawn once the rows below it have their channels
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
+    lappend ::drawing($::row) [list paint $layer $x1 $y1 $x2 $y2]
 }
 
 proc place {def x y} {
-    box 0 0 0 0
-    getcell $def child 0 0 parent [um $x] [um $y]
+    lappend ::drawing($::row) [list cell $def $x $y]
+}
+
+proc draw {command dy} {
+    lassign $command type what x y x2 y2
+    if {$type eq "paint"} {
+        box [um $x] [um [expr {$y+$dy}]] [um $x2] [um [expr {$y2+$dy}]]
+        paint $what
+    } else {
+        box 0 0 0 0
+        getcell $what child 0 0 parent [um $x] [um [expr {$y+$dy}]]
+    }
 }
 
 proc half_width {def} {
@@ -309,11 +326,16 @@ proc via3 {x y} {
 proc rise {x y net} {
     via1 $x $y
     via2 $x $y
-    lappend ::stubs [list $x $y $net 3]
+    stub $x $y $net 3
 }
 
-proc grow_top {y} {
-    if {$y > $::top_y} { set ::top_y $y }
+proc stub {x y net layer} {
+    lappend ::stubs [list $x $y $net $layer $::row]
+}
+
+proc grow {top bottom} {
+    if {$top > $::top_y($::row)} { set ::top_y($::row) $top }
+    if {$bottom < $::bottom_y($::row)} { set ::bottom_y($::row) $bottom }
 }
 
 #==============================================================================
@@ -343,11 +365,11 @@ proc mos {type w l diffusions gates body} {
         via1 [expr {$x-$strip}] 0
         rect metal2 [expr {$xs-0.16}] -0.16 [expr {$x-$strip}] 0.16
         via2 $xs 0
-        lappend ::stubs [list $xs 0 [lindex $diffusions 0] 3]
+        stub $xs 0 [lindex $diffusions 0] 3
         via1 [expr {$x+$strip}] 0
         rect metal2 [expr {$x+$strip}] -0.16 [expr {$xd+0.16}] 0.16
         via2 $xd 0
-        lappend ::stubs [list $xd 0 [lindex $diffusions 1] 3]
+        stub $xd 0 [lindex $diffusions 1] 3
         rise $x $yg [lindex $gates 0]
         set xb [expr {$x - $half - 1.5}]
     } else {
@@ -381,7 +403,7 @@ proc mos {type w l diffusions gates body} {
     rect metal1 [expr {$xb-0.13}] [expr {$yb-0.115}] [expr {$x-$half+0.3}] [expr {$yb+0.115}]
     rise $xb $yb $body
 
-    grow_top [expr {$w/2.0 + 2.0}]
+    grow [expr {$w/2.0 + 2.0}] [expr {-$w/2.0 - 2.0}]
     set ::cursor [expr {$x + $half + 1.6}]
 }
 
@@ -420,7 +442,7 @@ proc resistor {kind w unit count a b} {
     rise [expr {$x - ($count-1)/2.0*$pitch}] 0 $a
     rise [expr {$x + ($count-1)/2.0*$pitch}] 0 $b
 
-    grow_top 2.0
+    grow 2.0 [expr {$bottom - 2.5}]
     set ::cursor [expr {$x + $half + 1.6}]
 }
 
@@ -464,7 +486,7 @@ proc pnp_array {emitters} {
     }
     set top [expr {$y0 + ($size-1)*$step}]
     rise [expr {$x0 + 0.375}] [expr {$top + 5.4}] gnd
-    grow_top [expr {$y0 + $size*$step + 0.26}]
+    grow [expr {$y0 + $size*$step + 0.26}] $y0
     set ::cursor [expr {$x0 + $size*$step + 0.26 + 1.6}]
 }
 
@@ -474,21 +496,24 @@ proc mim {w l top bottom} {
     set x [expr {$::cursor + $w/2.0 + 0.93 + 2.4}]
     set y [expr {4.0 - $l/2.0}]
     place $def $x $y
-    lappend ::stubs [list [expr {$x - 0.73}] [expr {$y + $l/2.0 - 0.6}] $top 4]
-    lappend ::stubs [list [expr {$x + $w/2.0 + 0.67}] [expr {$y + $l/2.0 - 0.2}] $bottom 4]
-    grow_top [expr {$y + $l/2.0 + 0.5}]
+    stub [expr {$x - 0.73}] [expr {$y + $l/2.0 - 0.6}] $top 4
+    stub [expr {$x + $w/2.0 + 0.67}] [expr {$y + $l/2.0 - 0.2}] $bottom 4
+    grow [expr {$y + $l/2.0 + 0.5}] [expr {$y - $l/2.0 - 0.5}]
     set ::cursor [expr {$x + $w/2.0 + 0.93 + 1.6}]
 }
 
 #==============================================================================
-# row
+# rows
 #==============================================================================
-foreach row [split [string trim $devices] \n] {
-    set fields [regexp -all -inline {\S+} $row]
-    set name [lindex $fields 1]
-    set kinds([lindex $fields 0]) 1
-    set rows($name) $fields
-    lappend names $name
+set order {}
+foreach line [split [string trim $devices] \n] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {$fields eq "row"} {
+        lappend order row
+        continue
+    }
+    set rows([lindex $fields 1]) $fields
+    lappend order [lindex $fields 1]
 }
 
 # group of MOS fingers that share diffusions, drawn when it closes
@@ -521,13 +546,22 @@ proc add_mos {type w l d g s b} {
 }
 
 set emitters {}
-foreach name $names {
-    set fields $rows($name)
-    lassign $fields kind - w l strips n1 n2 n3 n4
+foreach name $order {
+    set kind [expr {$name eq "row" ? "row" : [lindex $rows($name) 0]}]
     if {$kind ne "pnp" && $emitters ne ""} {
         pnp_array $emitters
         set emitters {}
     }
+    if {$kind eq "row"} {
+        flush
+        incr row
+        set cursor 0.0
+        set top_y($row) 0.0
+        set bottom_y($row) 0.0
+        set drawing($row) {}
+        continue
+    }
+    lassign $rows($name) kind - w l strips n1 n2 n3 n4
     switch $kind {
         p - n {
             add_mos $kind $w $l $n1 $n2 $n3 $n4
@@ -562,66 +596,122 @@ foreach name $names {
 }
 flush
 if {$emitters ne ""} { pnp_array $emitters }
+set rows_drawn [expr {$row + 1}]
 
 #==============================================================================
-# channel
+# channels
 #==============================================================================
-# columns must clear each other by metal3 spacing, wider beside a via3
-set previous {}
-foreach column [lsort -real -index 0 $stubs] {
-    lassign $column x - - layer
-    if {$previous ne ""} {
-        lassign $previous xp - - layerp
-        set space [expr {$layer == 4 || $layerp == 4 ? 0.85 : 0.78}]
-        if {$x - $xp < $space} {
-            error "columns at $xp and $x um are too close"
+# columns of a row must clear each other by metal3 spacing, or more beside
+# a via3
+for {set row 0} {$row < $rows_drawn} {incr row} {
+    set previous {}
+    foreach column [lsort -real -index 0 [lsearch -all -inline -index 4 $stubs $row]] {
+        lassign $column x - - layer
+        if {$previous ne ""} {
+            lassign $previous xp - - layerp
+            set space [expr {$layer == 4 || $layerp == 4 ? 0.85 : 0.78}]
+            if {$x - $xp < $space} {
+                error "row $row: columns at $xp and $x um are too close"
+            }
+        }
+        set previous $column
+    }
+}
+
+# each row sits on the channel of the row below, ports on its lowest tracks
+set dy 0.0
+for {set row 0} {$row < $rows_drawn} {incr row} {
+    set here {}
+    foreach column [lsearch -all -inline -index 4 $stubs $row] {
+        lappend here [lindex $column 2]
+    }
+    set nets($row) {}
+    foreach net [concat $ports $here] {
+        if {[lsearch $here $net] >= 0 && [lsearch $nets($row) $net] < 0} {
+            lappend nets($row) $net
         }
     }
-    set previous $column
+    if {$row > 0} {
+        set dy [expr {$track_y + 3.0 - $bottom_y($row)}]
+    }
+    set offset($row) $dy
+    set track_y [expr {$dy + $top_y($row) + 2.0}]
+    foreach net $nets($row) {
+        set y($row,$net) $track_y
+        set track_y [expr {$track_y + 1.0}]
+    }
 }
 
-set nets $ports
-foreach column $stubs {
-    set net [lindex $column 2]
-    if {[lsearch $nets $net] < 0} { lappend nets $net }
-}
-set track_y [expr {$top_y + 2.0}]
-foreach net $nets {
-    set y($net) $track_y
-    set track_y [expr {$track_y + 1.0}]
-}
-foreach column $stubs {
-    lassign $column x y0 net layer
-    set yt $y($net)
-    if {$layer == 4} {
-        rect metal4 [expr {$x-0.24}] $y0 [expr {$x+0.24}] [expr {$yt+0.24}]
-        via3 $x $yt
-    } else {
-        rect metal3 [expr {$x-0.24}] $y0 [expr {$x+0.24}] [expr {$yt+0.24}]
+# spines for nets that reach more than one channel
+set spines {}
+for {set row 0} {$row < $rows_drawn} {incr row} {
+    foreach net $nets($row) {
+        if {[incr channels($net)] == 2} { lappend spines $net }
     }
-    via2 $x $yt
-    lappend span($net) $x
 }
-foreach net $nets {
-    set xs [lsort -real $span($net)]
-    rect metal2 [expr {[lindex $xs 0]-0.3}] [expr {$y($net)-0.24}] \
-        [expr {[lindex $xs end]+0.3}] [expr {$y($net)+0.24}]
+set x_spine -2.0
+foreach net $spines {
+    set spine($net) $x_spine
+    set x_spine [expr {$x_spine - 1.0}]
 }
+
+for {set row 0} {$row < $rows_drawn} {incr row} {
+    set dy $offset($row)
+    foreach column [lsearch -all -inline -index 4 $stubs $row] {
+        lassign $column x y0 net layer
+        set yt $y($row,$net)
+        if {$layer == 4} {
+            rect metal4 [expr {$x-0.24}] $y0 [expr {$x+0.24}] [expr {$yt-$dy+0.24}]
+            via3 $x [expr {$yt-$dy}]
+        } else {
+            rect metal3 [expr {$x-0.24}] $y0 [expr {$x+0.24}] [expr {$yt-$dy+0.24}]
+        }
+        via2 $x [expr {$yt-$dy}]
+        lappend span($row,$net) $x
+    }
+    foreach net $nets($row) {
+        set xs [lsort -real $span($row,$net)]
+        set x1 [expr {[lindex $xs 0]-0.3}]
+        if {[info exists spine($net)]} {
+            set x1 [expr {$spine($net)-0.3}]
+            via2 $spine($net) [expr {$y($row,$net)-$dy}]
+        }
+        rect metal2 $x1 [expr {$y($row,$net)-$dy-0.24}] \
+            [expr {[lindex $xs end]+0.3}] [expr {$y($row,$net)-$dy+0.24}]
+    }
+    foreach command $drawing($row) {
+        draw $command $dy
+    }
+}
+
+# spines from the lowest channel of the net to the highest
+set row spines
+set drawing(spines) {}
+foreach net $spines {
+    set levels {}
+    foreach key [array names y *,$net] { lappend levels $y($key) }
+    set levels [lsort -real $levels]
+    rect metal3 [expr {$spine($net)-0.24}] [expr {[lindex $levels 0]-0.24}] \
+        [expr {$spine($net)+0.24}] [expr {[lindex $levels end]+0.24}]
+}
+foreach command $drawing(spines) { draw $command 0.0 }
 
 #==============================================================================
 # ports
 #==============================================================================
 set index 1
 foreach net $ports {
-    set x1 [expr {[lindex [lsort -real $span($net)] 0] - 0.3}]
-    box [um $x1] [um [expr {$y($net)-0.24}]] [um [expr {$x1+0.48}]] [um [expr {$y($net)+0.24}]]
+    set row [lindex [lsort -integer [lmap key [array names y *,$net] {lindex [split $key ,] 0}]] 0]
+    set xs [lsort -real $span($row,$net)]
+    set x1 [expr {[info exists spine($net)] ? $spine($net) - 0.3 : [lindex $xs 0] - 0.3}]
+    box [um $x1] [um [expr {$y($row,$net)-0.24}]] [um [expr {$x1+0.48}]] [um [expr {$y($row,$net)+0.24}]]
     label $net c metal2
     port make $index
     incr index
 }
 
 select top cell
-puts "pac_bgr: [llength $stubs] columns, [llength $nets] tracks,\
+puts "pac_bgr: [llength $stubs] columns in $rows_drawn rows, [llength $spines] spines,\
     [format %.1f [expr {[box width]/200.0}]] x [format %.1f [expr {[box height]/200.0}]] um"
 gds write $out
 quit -noprompt
