@@ -410,8 +410,8 @@ proc mos {type w l diffusions gates body} {
 #==============================================================================
 # resistors
 #==============================================================================
-# strips hang below the row, joined end to end in metal1; an even count puts
-# both ends at the top
+# strips hang below the row and are joined end to end in metal1, so an even
+# count puts both ends at the top
 proc resistor {kind w unit count a b} {
     if {$kind eq "hpo"} {
         set def [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
@@ -458,8 +458,8 @@ proc unit_length {name l count} {
 #==============================================================================
 # PNP and MIM
 #==============================================================================
-# units on the kit's 6.44 um step, the first in the centre; the base and
-# collector rings get metal1 and go to GND
+# units on the kit's 6.44 um step with the first in the centre
+# The rings have no contact key, so metal1 is painted on them for GND.
 proc pnp_array {emitters} {
     set cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
     set step 6.44
