@@ -42,7 +42,6 @@ set devices {
     hpo  br_rz       0.35  275    4     vref        br_oz
     hpo  rk          0.35  4300   40    vin         rk
     hpo  ru          0.35  2580   24    pu          ru
-    hpo  rdl         0.35  500    4     rdy         rdyr
     pnp  qu          -     -      -     qu          gnd         gnd
     mim  core_cc     30    30     -     cz          gnd
     mim  vt_cc       20    20     -     vt_drv      gnd
@@ -50,7 +49,6 @@ set devices {
     mim  br_cc       16    16     -     br_oz       br_n2
     mim  bt_cc       10    10     -     bt_drv      gnd
     mim  ct          10    10     -     tm          gnd
-    mim  cdl         15    15     -     rdyr        gnd
     row
     p    dummy1      1     10     -     vin         vin         vin         vin
     p    mv1         1     10     -     vtm         vg          vin         vin
@@ -187,7 +185,7 @@ set devices {
     n    mr4         1     4      -     rn          rn          gnd         gnd
     n    mr5         1     4      -     rn          rn          gnd         gnd
     n    mr6         1     4      -     rn          rn          gnd         gnd
-    n    mrz         0.5   0.5    -     rn          rdyd        gnd         gnd
+    n    mrz         0.5   0.5    -     rn          rdy         gnd         gnd
     n    mre         0.5   0.5    -     rn          enn         gnd         gnd
     p    mpe         1     0.5    -     kp          enp         vin         vin
     n    mp1         1     4      -     kp          rn          gnd         gnd
@@ -208,18 +206,18 @@ set devices {
     n    mg8         1     4      -     kg          rn          gnd         gnd
     n    mgr         1     0.5    -     vg          rdyb        kgs         gnd
     n    mgs         1     0.5    -     kgs         okb         kg          gnd
-    n    mgk         0.42  0.5    -     kg          rdyd        gnd         gnd
-    n    mgq         0.42  0.5    -     kgs         rdyd        gnd         gnd
+    n    mgk         0.42  0.5    -     kg          rdy         gnd         gnd
+    n    mgq         0.42  0.5    -     kgs         rdy         gnd         gnd
     p    mks         2     0.5    -     ks1         aok         vin         vin
-    p    mkr         2     0.5    -     ks2         rdyd        ks1         vin
+    p    mkr         2     0.5    -     ks2         rdy         ks1         vin
     n    mkz         0.5   0.5    -     ks2         aok         gnd         gnd
     p    mko         6     1      -     cz          kp          ks2         vin
     p    mc1         1     10     -     dc          vg          vin         vin
     p    mc2         1     10     -     dc          vg          vin         vin
     p    mc3         1     10     -     dc          vg          vin         vin
-    p    mcs         1     0.5    -     det         rdyd        dc          vin
+    p    mcs         1     0.5    -     det         rdy         dc          vin
     n    mct         1     4      -     det         rn          gnd         gnd
-    n    mcr         0.5   0.5    -     det         rdyd        gnd         gnd
+    n    mcr         0.5   0.5    -     det         rdy         gnd         gnd
     n    mce         0.5   0.5    -     det         enn         gnd         gnd
     p    iok_mp      1     0.5    -     okb         det         vin         vin
     n    iok_mn      0.5   0.5    -     okb         det         gnd         gnd
@@ -239,7 +237,7 @@ set devices {
     n    mu5         1     4      -     ud          rn          gnd         gnd
     n    mu6         1     4      -     ud          rn          gnd         gnd
     n    mu7         1     4      -     ud          rn          gnd         gnd
-    n    mu8         0.5   0.5    -     ud          rdyd        gnd         gnd
+    n    mu8         0.5   0.5    -     ud          rdy         gnd         gnd
     n    mu9         0.5   0.5    -     ud          enn         gnd         gnd
     p    ivk_mp      1     0.5    -     vokb        ud          vin         vin
     n    ivk_mn      0.5   0.5    -     vokb        ud          gnd         gnd
@@ -261,10 +259,6 @@ set devices {
     n    irb_mn3     0.5   0.5    -     vin         rdyb        irb_n1      gnd
     p    ird_mp      1     0.5    -     rdy         rdyb        vin         vin
     n    ird_mn      0.5   0.5    -     rdy         rdyb        gnd         gnd
-    p    idb_mp      1     0.5    -     rdydb       rdyr        vin         vin
-    n    idb_mn      0.5   0.5    -     rdydb       rdyr        gnd         gnd
-    p    idd_mp      1     0.5    -     rdyd        rdydb       vin         vin
-    n    idd_mn      0.5   0.5    -     rdyd        rdydb       gnd         gnd
 }
 
 # ratioed core resistors, drawn in two halves in a mirrored order
