@@ -42,10 +42,23 @@ signoff: stress layout
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-# pac_integ drawn with the kit's generators into build/gds
-.PHONY: layout
+# drawn blocks, from the kit's generators into build/gds
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN  := pac_bgr pac_integ
+
+.PHONY: layout layout-png crossings
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pac_integ.tcl
+	@for cell in $(DRAWN); do $(MAGIC) layout/$$cell.tcl > build/$$cell.magic.log 2>&1 </dev/null || { cat build/$$cell.magic.log; exit 1; }; \
+	  test -s build/gds/$$cell.gds || { echo "layout: build/gds/$$cell.gds was not written"; exit 1; }; done
+
+# layout pictures for the datasheet, with KLayout's Python module
+layout-png: layout
+	@for cell in $(DRAWN); do $${PYTHON_EXE:-python3} layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# block benches at the crossings, outside sign-off, then their table
+crossings: stress
+	-$(SIGNOFF) run crossings/crossings.toml
+	tclsh crossings/table.tcl
 
 clean:
 	rm -rf build

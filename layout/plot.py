@@ -27,4 +27,8 @@ for (layer, datatype), colour in shown.items():
     props.dither_pattern = 0
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(png, 1600, 200)
+
+# 1200 pixels along the longer side, the other side to the cell's own ratio
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 1200 / max(box.width(), box.height())
+view.save_image(png, round(box.width()*scale), round(box.height()*scale))
