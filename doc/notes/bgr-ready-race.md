@@ -32,7 +32,8 @@ tt, fast_hot and fast_cold (schematic).
 The design keeps the kgs clamp on RDY, as before these attempts, because every locked start-up
 row is met with it. The project row bgr_vref holds the bgr testbench's VREF to 0.55 V to 0.65 V at
 every corner. With pac_bgr simulated from its extraction it reads 0.590 V to 0.597 V at all five
-corners, and the schematic still fails at tt. The race itself is not removed: its outcome depends
+corners, and the schematic still fails at tt (0.037 V in the clean-clone run), so the row stands in
+signoff/pending while the whole circuit simulates pac_bgr's schematic. The race itself is not removed: its outcome depends
 on the order of events within a few nanoseconds, so the row can fail again after any change near
 the ready logic.
 
