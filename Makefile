@@ -22,15 +22,19 @@ test: meas-test stress signoff
 
 meas-test:
 	tclsh tests/run_meas.tcl
+	tclsh tests/run_stress_gen.tcl
 
 # stress lines, one file a bench, from the block netlists
 # Always rewritten, because a planted fault's patch may leave the netlist
-# older than a copied build.
+# older than a copied build. A block that signoff/pacslew.toml simulates from
+# its flat extraction (a [[cell]] with a layout) has its inner nets named as
+# the extraction names them.
+EXTRACTED := $(shell sed -n '/^\[\[cell\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' signoff/pacslew.toml)
 stress: $(STRESS_CTL)
 
-build/stress_%.ctl: benches/%.sp benches/meas/stress_gen.tcl FORCE
+build/stress_%.ctl: benches/%.sp benches/meas/stress_gen.tcl signoff/pacslew.toml FORCE
 	@mkdir -p build
-	tclsh benches/meas/stress_gen.tcl $< > $@.new
+	tclsh benches/meas/stress_gen.tcl -extracted "$(EXTRACTED)" $< > $@.new
 	mv $@.new $@
 
 signoff: stress layout

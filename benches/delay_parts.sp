@@ -3,6 +3,8 @@ pacslew delay_parts bench
 * delay_parts.sp   the delay's parts and VREF through each state change
 *------------------------------------------------------------------------------
 .include benches/common/edge.inc
+* The probes inside pac_bgr name its schematic's nets. Its flat extraction
+* names the same nets xmain_vref_core and xmain_vt_core.
 .save v(vin) v(vgh) v(vadd) v(en) v(vflk) v(vghm) v(xdut.vref) v(xdut.vt)
 + v(xdut.xbgr.xmain.vref_core) v(xdut.xbgr.xmain.vt_core) v(xdut.xbgr.nt) v(xdut.xinteg.ramp)
 

@@ -63,9 +63,14 @@ cibh   ibh    0      60f
 
 xlp    vin vgh vref_p vt_p iref1_p ib_p ibh_p  pm_bgr_load
 
-* whole block, loop closed; it also brings pac_bgr's file into the run
-xd     vin 0 en vref_d vt_d iref1_d ib_d ibh_d rdy_d  pac_bgr
-xld    vin vgh vref_d vt_d iref1_d ib_d ibh_d  pm_bgr_load
+* The loops are cut at nets of pac_bgr_main that the flat extraction of
+* pac_bgr does not bring out, so this deck simulates pac_bgr's schematic
+* whichever view the configuration takes for the block.
+.include spice/pac_bgr.spice
+
+* The ready latch holds either state at DC, so its capacitor gets a hint of
+* the ready state.
+.nodeset v(xp.tm)={vdd} v(xq.tm)={vdd}
 
 .control
 * voltage injection, then current injection

@@ -29,7 +29,7 @@ ren    vin     en      1k
 rrun   0       run     1k
 rcmp   0       cmp_en  1k
 rpsw   0       psw     1k
-xbgr   vin  0  en  vref  vt  iref1  ib  ibh  rdy      pac_bgr
+xbgr   vin 0 en vref vt iref1 ib ibh rdy a a b b amp amp nt nt nh nh vg vg vref vt  pac_bgr_main
 xinteg vin  0  iref1  vref  run  cmp_en  trip trip_reset      pac_integ
 rtres  vin     trip_reset  1k
 xls    vin  0  vgh  ibh  psw  gp  vghc rail             pac_ls
@@ -91,10 +91,20 @@ xmlcp  donel_c done_c  vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=
 rghi   vgh     vghm_i  1k
 xidle  vin 0 vghm_i vadd vt_i ib_i aen_i sinkl done_i pac_sink
 
+* pac_bgr only biases the sink here. With four copies of its flat extraction
+* no operating point was found at slow_hot, even with the hints below (every
+* search failed, and the transient one left no loop gain), so this deck
+* places pac_bgr_main, connected as pac_bgr connects it, from pac_bgr's
+* schematic.
+.include spice/pac_bgr.spice
+
 * pac_bgr has a zero-current state too, so each mirror gate gets a hint.
 * At fast_hot the operating point search still fails with it.
-.nodeset v(xba.xbgr.vg)={vdd - 1.2} v(xbb.xbgr.vg)={vdd - 1.2} v(xbc.xbgr.vg)={vdd - 1.2}
-+ v(xbi.xbgr.vg)={vdd - 1.2}
+* The ready latch holds either state at DC, so its capacitor gets a hint of
+* the ready state too.
+.nodeset v(xba.vg)={vdd - 1.2} v(xbb.vg)={vdd - 1.2} v(xbc.vg)={vdd - 1.2}
++ v(xbi.vg)={vdd - 1.2}
++ v(xba.xbgr.tm)={vdd} v(xbb.xbgr.tm)={vdd} v(xbc.xbgr.tm)={vdd} v(xbi.xbgr.tm)={vdd}
 
 .ac dec 40 1 10g
 

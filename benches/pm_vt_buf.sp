@@ -67,23 +67,20 @@ xj     dj  sj  pm_vt_buf_bare
 vij    sj  dj  dc 0 ac 0
 iij    0   dj  dc 0 ac 1
 
-* whole block, which brings pac_bgr's file into the run
-vvin   vin_s   0     {vdd}
-rvin   vin_s   vin   0.5
-cvin   vin     0     1u
-ren    vin     en    1k
-xd     vin 0 en vref_d vt_d iref1_d ib_d ibh_d rdy_d  pac_bgr
-xd1    iref1_d  iref1_d  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=16  ad=0.58  as=0.58  pd=4.58   ps=4.58
-xd2    ib_d     ib_d     vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xd3    ibh_d    ibh_d    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=20  l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58
+* The loops are cut at nets of pac_bgr_main that the flat extraction of
+* pac_bgr does not bring out, so this deck simulates pac_bgr's schematic
+* whichever view the configuration takes for the block.
+.include spice/pac_bgr.spice
 
 * The block has a zero-current state too. Hints on each mirror gate and core
 * VREF node keep the operating point search out of it and of a state with
-* the core railed, which it entered at slow_hot.
+* the core railed, which it entered at slow_hot. The ready latch holds either
+* state at DC, so its capacitor gets a hint of the ready state.
 .nodeset v(xv.vg)={vdd - 1.1} v(xi.vg)={vdd - 1.1} v(xw.vg)={vdd - 1.1}
-+ v(xj.vg)={vdd - 1.1} v(xd.vg)={vdd - 1.1}
++ v(xj.vg)={vdd - 1.1}
 + v(xv.xbgr.vref_core)=0.6 v(xi.xbgr.vref_core)=0.6 v(xw.xbgr.vref_core)=0.6
-+ v(xj.xbgr.vref_core)=0.6 v(xd.xmain.vref_core)=0.6
++ v(xj.xbgr.vref_core)=0.6
++ v(xv.xbgr.tm)={vdd} v(xi.xbgr.tm)={vdd} v(xw.xbgr.tm)={vdd} v(xj.xbgr.tm)={vdd}
 
 .ac dec 20 1 1g
 .control

@@ -5,7 +5,10 @@ pacslew rise bench
 .include benches/common/edge.inc
 .save v(vin) v(vgh) v(vadd) v(en) v(vflk) v(vghm)
 
-.tran 5n 41u
+* 1 ns steps: at 5 ns, ngspice crossed DONE_L's set and TRIP_L's reset in one
+* step at fast_cold (pac_bgr extracted), and TRIP_L fell with no reset input,
+* which restarted the delay; at 1 ns the latch holds and VGHM rises on VFLK.
+.tran 1n 41u
 .control
 run
 * VGHM held at VADD here

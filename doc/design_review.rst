@@ -76,3 +76,36 @@ schematic unless the extraction of pac_integ is named.
 23  16,000 generated stress lines committed; pac_out repeated      minor      Stress lines are written into build/ by ``make stress``      CI builds them from source; the
     pac_ls's 48-device divider.                                               before every bench run. One divider (see 13).                planted faults rebuild them
 === ============================================================== ========== ============================================================ =====================================
+
+Review of the drawn bandgap
+---------------------------
+
+pac_bgr's extraction was then simulated in the whole circuit. Each entry gives the failing case
+as run here, its severity, the fix, and what covers it. The notes under doc/notes/ hold the runs.
+
+24. **Extraction couplings and the ready capacitor's wiring** (serious). With pac_bgr extracted,
+    iq read 27.7 uA at tt, vref_startup 1.59% and RDY came 5 us late (startup and iq benches, tt):
+    okb ran beside the mirror gate, ct's node ran on a spine and two tracks (190 fF), and the core's
+    high-impedance nets lay beside slewing drive nodes. Fix: ct beside the ready logic, and every
+    channel and the spines ordered VIN, core nets, GND, other analog nets, an empty track, switching
+    nets. Covered by iq and vref_startup; with pac_bgr extracted, vref_startup is still missed at
+    slow_cold (3.79%), slow_hot (1.91%) and fast_hot (1.40%) after three recorded attempts
+    (bgr-extracted.md), so the whole circuit simulates pac_bgr's schematic and the item stands in
+    signoff/pending as extracted_pac_bgr.
+25. **Core left dead at RDY's edge** (blocking). bgr_vref 0.037 V at tt (schematic): at RDY the
+    detectors turned to "not ready" while rdyb was still falling. Fix: the detectors are held in
+    the states they read once RDY is high (bgr-ready-race.md, attempt 4). Covered by bgr_vref at
+    every corner.
+26. **Loop decks on the flat extraction** (serious). The loop cuts are nets of pac_bgr_main that
+    the extraction does not bring out, and pm_sink found no operating point at slow_hot with four
+    extracted copies. Fix: every loop deck includes pac_bgr's schematic and places pac_bgr_main;
+    the ready capacitor gets a hint of the ready state, since the latch holds either state at DC.
+    Covered by pm_bgr, pm_sink and the four project loop rows at every corner.
+27. **TRIP_L lost at DONE in one 5 ns step** (serious as seen, numerical). The rise bench at
+    fast_cold with pac_bgr extracted restarted the delay at DONE; with a 1 ns step limit the latch
+    held (logic-latch-step.md). Fix: the rise bench steps at 1 ns. The other benches of that VFLK
+    period keep 5 ns and are not shown free of the effect.
+28. **VREF kick at CMP_EN** (finding 15, serious). Three recorded attempts (an RC filter at the
+    port, a keeper current on the comparator's tail, a cancelling capacitor) did not meet
+    vref_edge at every corner without breaking another row (delay-vref-edge.md). Still open in
+    signoff/pending.

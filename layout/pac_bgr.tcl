@@ -48,7 +48,6 @@ set devices {
     mim  vh_cc       20    20     -     vh_drv      gnd
     mim  br_cc       16    16     -     br_oz       br_n2
     mim  bt_cc       10    10     -     bt_drv      gnd
-    mim  ct          10    10     -     tm          gnd
     row
     p    dummy1      1     10     -     vin         vin         vin         vin
     p    mv1         1     10     -     vtm         vg          vin         vin
@@ -217,7 +216,7 @@ set devices {
     p    mc3         1     10     -     dc          vg          vin         vin
     p    mcs         1     0.5    -     det         rdy         dc          vin
     n    mct         1     4      -     det         rn          gnd         gnd
-    n    mcr         0.5   0.5    -     det         rdy         gnd         gnd
+    p    mcr         1     0.5    -     det         rdyb        vin         vin
     n    mce         0.5   0.5    -     det         enn         gnd         gnd
     p    iok_mp      1     0.5    -     okb         det         vin         vin
     n    iok_mn      0.5   0.5    -     okb         det         gnd         gnd
@@ -237,7 +236,7 @@ set devices {
     n    mu5         1     4      -     ud          rn          gnd         gnd
     n    mu6         1     4      -     ud          rn          gnd         gnd
     n    mu7         1     4      -     ud          rn          gnd         gnd
-    n    mu8         0.5   0.5    -     ud          rdy         gnd         gnd
+    p    mu8         1     0.5    -     ud          rdyb        vin         vin
     n    mu9         0.5   0.5    -     ud          enn         gnd         gnd
     p    ivk_mp      1     0.5    -     vokb        ud          vin         vin
     n    ivk_mn      0.5   0.5    -     vokb        ud          gnd         gnd
@@ -259,12 +258,29 @@ set devices {
     n    irb_mn3     0.5   0.5    -     vin         rdyb        irb_n1      gnd
     p    ird_mp      1     0.5    -     rdy         rdyb        vin         vin
     n    ird_mn      0.5   0.5    -     rdy         rdyb        gnd         gnd
+    mim  ct          10    10     -     tm          gnd
 }
 
 # ratioed core resistors, drawn in two halves in a mirrored order
 set interleaved {core_r5a core_r5b core_r3 core_r1 r4}
 
 set ports {vin gnd en vref vt iref1 ib ibh rdy}
+
+# Nets that swing rail to rail during start-up or at RDY's edge. Each channel
+# and the spines take them on their upper tracks, above GND and one empty
+# track, which part them from the analog nets. Beside the mirror gate, okb put 17 fF on vg, and at RDY's edge
+# the core rang by 7% for 8 us (startup testbench, tt, extracted).
+set switching {
+    en enn enp rdy rdyb ok okb aok aokb vokb det dc ga kg kgs kp ks1 ks2
+    rs rk rn pu ru ru2 qu ud tc to tv tm td irb_p1 irb_n1
+}
+
+# High-impedance nets of the core. Each channel and the spines take them on
+# the tracks next to VIN, with GND (or an empty track) between them and every
+# other net. Beside the tracks of the converters' drive nodes and R_T's node,
+# which slew for about 10 us at start-up, their couplings of 3 fF to 20 fF
+# moved VREF by 2% 20 us after VIN's ramp (startup testbench, tt, extracted).
+set sensitive {vref_core vt_core a b amp vg cz}
 
 drc off
 load pac_bgr
@@ -618,6 +634,36 @@ for {set row 0} {$row < $rows_drawn} {incr row} {
     }
 }
 
+# VIN, the core's sensitive nets, GND as their shield, the other analog nets,
+# then the switching nets
+proc part {nets} {
+    global switching sensitive
+    set quiet {}
+    set loud {}
+    if {"vin" in $nets} { lappend quiet vin }
+    foreach net $nets {
+        if {$net in $sensitive} { lappend quiet $net }
+    }
+    if {"gnd" in $nets} { lappend quiet gnd }
+    foreach net $nets {
+        if {$net in $switching} {
+            lappend loud $net
+        } elseif {$net ni [concat vin gnd $sensitive]} {
+            lappend quiet $net
+        }
+    }
+    return [list $quiet $loud]
+}
+
+# an empty track between two neighbours: before the first switching net, and
+# after the last sensitive net where no GND track follows it
+proc gap {previous net loud quiet} {
+    global sensitive
+    if {$previous eq ""} { return 0 }
+    if {$net eq [lindex $loud 0] && [llength $quiet]} { return 1 }
+    return [expr {$previous in $sensitive && $net ni $sensitive && $net ne "gnd"}]
+}
+
 # each row sits on the channel of the row below, ports on its lowest tracks
 set dy 0.0
 for {set row 0} {$row < $rows_drawn} {incr row} {
@@ -631,14 +677,21 @@ for {set row 0} {$row < $rows_drawn} {incr row} {
             lappend nets($row) $net
         }
     }
+    lassign [part $nets($row)] quiet loud
+    set nets($row) [concat $quiet $loud]
     if {$row > 0} {
         set dy [expr {$track_y + 3.0 - $bottom_y($row)}]
     }
     set offset($row) $dy
     set track_y [expr {$dy + $top_y($row) + 2.0}]
+    set previous {}
     foreach net $nets($row) {
+        if {[gap $previous $net $loud $quiet]} {
+            set track_y [expr {$track_y + 1.0}]
+        }
         set y($row,$net) $track_y
         set track_y [expr {$track_y + 1.0}]
+        set previous $net
     }
 }
 
@@ -649,10 +702,17 @@ for {set row 0} {$row < $rows_drawn} {incr row} {
         if {[incr channels($net)] == 2} { lappend spines $net }
     }
 }
+lassign [part $spines] quiet loud
+set spines [concat $quiet $loud]
 set x_spine -2.0
+set previous {}
 foreach net $spines {
+    if {[gap $previous $net $loud $quiet]} {
+        set x_spine [expr {$x_spine - 1.0}]
+    }
     set spine($net) $x_spine
     set x_spine [expr {$x_spine - 1.0}]
+    set previous $net
 }
 
 for {set row 0} {$row < $rows_drawn} {incr row} {

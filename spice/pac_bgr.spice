@@ -347,7 +347,10 @@ xmc2  dc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29  
 xmc3  dc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmcs  det  rdy   dc   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmct  det  rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmcr  det  rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+* Once ready, det is held high, the state ok already reads, so no detector
+* turns over at RDY's edge to empty the ready capacitor before rdyb has cut
+* its path.
+xmcr  det  rdyb  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmce  det  enn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xiok  okb  det   vin  gnd  pac_bgr_inv
 xiob  ok   okb   vin  gnd  pac_bgr_inv
@@ -373,7 +376,8 @@ xmu4  ud   pu    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=8    ad=0.58  
 xmu5  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmu6  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmu7  ud   rn    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmu8  ud   rdy   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
+* held high once ready, the state vok already reads, as det above
+xmu8  ud   rdyb  vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmu9  ud   enn   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xivk  vokb ud    vin  gnd  pac_bgr_inv
 
@@ -381,9 +385,9 @@ xivk  vokb ud    vin  gnd  pac_bgr_inv
 * ready
 *------------------------------------------------------------------------------
 * One core unit charges ct while ok, aok and vok are all high, and any of
-* them low empties it. The Schmitt edge turns rdyb fully low before rdy shuts
-* the detectors. RDY then holds ct charged through the same unit until enable
-* low.
+* them low empties it. Once ready, the detectors are held in the states they
+* read (ok and vok high), so none of them can empty ct at RDY's edge, and RDY
+* holds ct charged through the same unit until enable low.
 xmtc  tc   vg    vin  vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=10   ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmto  to   okb   tc   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmta  tv   aokb  to   vin  sky130_fd_pr__pfet_g5v0d10v5  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58

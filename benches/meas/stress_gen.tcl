@@ -5,11 +5,23 @@
 # every g5v0d10v5 MOS inside, the lines that find its largest gate voltage
 # against the nearer of source and drain, its largest |Vds| and its largest
 # |Vbs|. Kit devices placed in the bench itself are stand-ins and are left out.
+# A block listed after -extracted is simulated from its extraction, which is
+# flat: a net inside it is named by its path below the block joined with "_"
+# (xdut.xbgr.xmain_xcore_am for xdut.xbgr.xmain.xcore.am), as the extraction
+# names the nets it matched to the schematic.
 # Run from the project root:
-#   tclsh benches/meas/stress_gen.tcl benches/BENCH.sp > build/stress_BENCH.ctl
+#   tclsh benches/meas/stress_gen.tcl ?-extracted "CELL ..."? benches/BENCH.sp > build/stress_BENCH.ctl
 
-if {$argc != 1} { puts stderr "usage: stress_gen.tcl BENCH.sp"; exit 1 }
-set bench [lindex $argv 0]
+set usage "usage: stress_gen.tcl ?-extracted \"CELL ...\"? BENCH.sp"
+set extracted {}
+if {$argc == 3 && [lindex $argv 0] eq "-extracted"} {
+    set extracted [lindex $argv 1]
+    set bench [lindex $argv 2]
+} elseif {$argc == 1} {
+    set bench [lindex $argv 0]
+} else {
+    puts stderr $usage; exit 1
+}
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -51,11 +63,16 @@ foreach path [concat [lsort [glob [file join $root spice *.spice]]] [list $bench
 }
 
 if {![info exists ports(pac_gpm)]} { puts stderr "stress_gen: pac_gpm not found"; exit 1 }
+foreach cell $extracted {
+    if {![info exists ports($cell)]} { puts stderr "stress_gen: extracted block $cell not found"; exit 1 }
+}
 
-proc node {path map net} {
+# prefix is the instance path with its joiner: "xdut." in a schematic,
+# "xdut.xbgr.xmain_" below the top of an extracted block
+proc node {prefix map net} {
     if {$net eq "0"} { return 0 }
     if {[dict exists $map $net]} { return [dict get $map $net] }
-    return "$path.$net"
+    return "$prefix$net"
 }
 
 proc voltage {net} {
@@ -64,24 +81,28 @@ proc voltage {net} {
 }
 
 set devices {}
-proc expand {cell path map} {
-    global ports body devices
+proc expand {cell prefix map flat} {
+    global ports body devices extracted
     foreach instance $body($cell) {
         lassign $instance name nets model
         set nodes {}
-        foreach net $nets { lappend nodes [node $path $map $net] }
+        foreach net $nets { lappend nodes [node $prefix $map $net] }
         if {[regexp {^sky130_fd_pr__[np]fet_g5v0d10v5$} $model]} {
-            lappend devices [list "$path.$name" {*}$nodes]
+            lappend devices [list "$prefix$name" {*}$nodes]
         } elseif {[info exists ports($model)]} {
             if {[llength $ports($model)] != [llength $nodes]} {
-                puts stderr "stress_gen: $path.$name has [llength $nodes] nodes for $model"
+                puts stderr "stress_gen: $prefix$name has [llength $nodes] nodes for $model"
                 exit 1
             }
             set inner {}
             foreach port $ports($model) net $nodes { dict set inner $port $net }
-            expand $model "$path.$name" $inner
+            if {$flat} {
+                expand $model "$prefix${name}_" $inner 1
+            } else {
+                expand $model "$prefix$name." $inner [expr {[lsearch -exact $extracted $model] >= 0}]
+            }
         } elseif {![string match sky130_fd_pr__* $model]} {
-            puts stderr "stress_gen: $path.$name uses $model, which is neither a block nor a kit device"
+            puts stderr "stress_gen: $prefix$name uses $model, which is neither a block nor a kit device"
             exit 1
         }
     }
@@ -97,7 +118,7 @@ foreach instance $body(-) {
     }
     set map {}
     foreach port $ports($model) net $nets { dict set map $port $net }
-    expand $model $name $map
+    expand $model "$name." $map [expr {[lsearch -exact $extracted $model] >= 0}]
     incr found
 }
 if {$found == 0 || [llength $devices] == 0} { puts stderr "stress_gen: $bench places no project block"; exit 1 }

@@ -9,12 +9,14 @@ Enable low holds VGH_M at 0 V.
 ## 1 Blocks
 
 Each block is a hand-written SPICE subcircuit under spice/. The reference and the integrator are
-also drawn in Magic from the kit's generators (layout/), and the whole circuit is simulated with
-their extracted netlists. The blocks are listed below.
+also drawn in Magic from the kit's generators (layout/). The whole circuit is simulated with the
+integrator's extracted netlist and the reference's schematic: with the reference extracted, the
+vref_startup row is still missed at three corners (signoff/pending, extracted_pac_bgr). The blocks
+are listed below.
 
 | block | file | contents | view in the whole circuit |
 |---|---|---|---|
-| pac_bgr   | spice/pac_bgr.spice   | sub-1 V current-mode bandgap, start-up, VREF and VT buffers, I_REF1 = V'/R_T, bias currents, RDY | extracted (layout/pac_bgr.tcl) |
+| pac_bgr   | spice/pac_bgr.spice   | sub-1 V current-mode bandgap, start-up, VREF and VT buffers, I_REF1 = V'/R_T, bias currents, RDY | schematic (drawn in layout/pac_bgr.tcl, its extraction not used yet) |
 | pac_integ | spice/pac_integ.spice | K1 mirror, C_E, reset steering, comparator, TRIP cleared by TRIP_RESET | extracted (layout/pac_integ.tcl) |
 | pac_sink  | spice/pac_sink.spice  | amplifier forcing V' across R_S, sink with cascode, DONE detection | schematic |
 | pac_ls    | spice/pac_ls.spice    | level shifter with the VGHC rail and the shifter rail shared with pac_out | schematic |
