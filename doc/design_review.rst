@@ -109,3 +109,8 @@ as run here, its severity, the fix, and what covers it. The notes under doc/note
     port, a keeper current on the comparator's tail, a cancelling capacitor) did not meet
     vref_edge at every corner without breaking another row (delay-vref-edge.md). Still open in
     signoff/pending.
+29. **A floating node in pac_sink's gd driver** (serious). vbs_stress 6.64 V at fast_hot on
+    xmgdp2 (function bench, schematic): the node between the series PMOS pair took their channel
+    charge as SINK rose and sat at -3 V through every fall. Fix: an NMOS holds it at GND while SINK
+    is high (sink-gd-node.md). Covered by vbs_stress, 4.66 V to 5.32 V over the five corners
+    (function bench, schematic).

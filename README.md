@@ -32,9 +32,11 @@ are listed below.
 ```
 
 The drawn blocks are shown below (KLayout pictures of build/gds, made by `make layout-png`).
-pac_bgr is 668.5 um by 301.4 um (201,420 um2) and pac_integ 59,297 um2, the areas that signoff
+pac_bgr is 668.5 um by 305.9 um (204,430 um2) and pac_integ 59,297 um2, the areas that signoff
 reports for their drawn cells. Both are kit generator cells in rows, each terminal rising to a track
-of its net in the channel above its row. The PNPs form a 3 by 3 array with the unit in the centre,
+of its net in the channel above its row. In pac_bgr each channel and the spines take VIN, the
+core's high-impedance nets, GND as their shield, the other analog nets, and last, past an empty
+track, the nets that switch at start-up. The PNPs form a 3 by 3 array with the unit in the centre,
 the mirror units that make VREF and V' one interdigitated row with dummies, the K1 mirror and the
 comparator's input pair ABBA rows with dummies, and the ratioed resistors equal strips.
 
