@@ -111,6 +111,7 @@ as run here, its severity, the fix, and what covers it. The notes under doc/note
     signoff/pending.
 29. **A floating node in pac_sink's gd driver** (serious). vbs_stress 6.64 V at fast_hot on
     xmgdp2 (function bench, schematic): the node between the series PMOS pair took their channel
-    charge as SINK rose and sat at -3 V through every fall. Fix: an NMOS holds it at GND while SINK
-    is high (sink-gd-node.md). Covered by vbs_stress, 4.66 V to 5.32 V over the five corners
-    (function bench, schematic).
+    charge as SINK rose and sat at -3 V through every fall. An NMOS holding it at GND while SINK
+    is high met vbs_stress at every corner but, in its clean-clone run, pm_sink lost its operating
+    point at slow_hot and vref_startup read 1.23% at slow_cold (sink-gd-node.md). Not kept; still
+    open in signoff/pending.

@@ -21,10 +21,6 @@ xmgdn1  gd     sink   gnd    gnd    sky130_fd_pr__nfet_g5v0d10v5  w=6     l=0.5 
 xmgdn2  gd     aenb   gnd    gnd    sky130_fd_pr__nfet_g5v0d10v5  w=6     l=0.5  ad=1.74    as=1.74    pd=12.58   ps=12.58
 xmgdp1  gdm    sink   vin    vin    sky130_fd_pr__pfet_g5v0d10v5  w=30    l=0.5  ad=8.7     as=8.7     pd=60.58   ps=60.58  $ series pair, twice the width
 xmgdp2  gd     aenb   gdm    vin    sky130_fd_pr__pfet_g5v0d10v5  w=30    l=0.5  ad=8.7     as=8.7     pd=60.58   ps=60.58
-* The node between the series pair is held at GND while SINK is high. Left
-* floating, it took the upper device's channel charge as SINK turned on and
-* sat at -3 V, 6.6 V from its well (function bench, fast_hot).
-xmgdc   gdm    sink   gnd    gnd    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * bias input, ib diode and its switch
 * Ratios are set by width in the 20 um bin only, because narrow PMOS mirror well
