@@ -43,10 +43,13 @@ schematic unless the extraction of pac_integ is named.
     RUN stood at 6.4% of VREF at tt and 13% at fast_hot, and                  about 100 ns after CMP_EN and then joined to the ramp. The   every corner, pac_integ extracted);
     shortened the fast_hot delay by 12%.                                      load mirror is 8/2. ramp_kick_pct is -0.34% to 0.49% over    planted fault pair_bulk_tail
                                                                               the corners (extracted). C_E re-centred at 37.3 um.
-15  VT jumped 35% to 45% and VREF 7% to 13% in the 100 ns after    serious    pac_sink's input pair has its wells on VIN, so VT now moves  project rows vref_edge and vt_edge
-    each VFLK falling edge, and VREF fell 35% for 0.5 us after                5.1% to 6.4%. VREF's kick comes from the comparator          (delay_parts bench, every corner),
-    TRIP, so a delay could start against a wrong VREF.                        switching against a buffer that sources only its mirror      both in signoff/pending; function
-                                                                              units, and is still 5.3% to 13%. Open.                       bench figure vref_err_pct
+15  VT jumped 35% to 45% and VREF 7% to 13% in the 100 ns after    serious    pac_sink's input pair has its wells on VIN and takes VT      project rows vref_edge and vt_edge
+    each VFLK falling edge, and VREF fell 35% for 0.5 us after                through 0.4 Mohm with 4 pF at its gate, and the VT           (delay_parts bench, every corner),
+    TRIP, so a delay could start against a wrong VREF.                        follower's sink has a diode of its own, off the IB mirror    vref_edge in signoff/pending;
+                                                                              gate that the ib pin's step lifts. VT moves 0.04% to 0.34%.  function bench figure vref_err_pct
+                                                                              VREF's kick comes from the comparator switching against a
+                                                                              buffer that sources only its mirror units, and is still 7.4%
+                                                                              to 13%. Open.
 16  A 40 ns VFLK-high pulse 10 ns after TRIP: TRIP still high when blocking   pac_logic gives TRIP_L's reset as TRIP_RESET and pac_integ   function bench case at 252 us (every
     VFLK fell again, SINK turned on and VGHM fell 0.553 us after              clears TRIP with it, 0.4 ns to 1.6 ns after it rises.        corner); project row trip_pulse
     the pulse (trip_pulse bench on a copy without the fix, tt).                                                                            (delay after the pulse, every corner)

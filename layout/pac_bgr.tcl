@@ -165,16 +165,19 @@ set devices {
     n    br_msp      1     0.5    -     vref        enn         gnd         gnd
     p    bt_mt1      1     10     -     bt_tail     vg          vin         vin
     p    bt_mt2      1     10     -     bt_tail     vg          vin         vin
+    p    bt_mb1      1     10     -     bt_nb       vg          vin         vin
+    p    bt_mb2      1     10     -     bt_nb       vg          vin         vin
     p    bt_mpa      8     4      -     bt_ld       vt_core     bt_tail     vin
     p    bt_mpb      8     4      -     bt_drv      vt          bt_tail     vin
     n    bt_mla      4     8      -     bt_ld       bt_ld       gnd         gnd
     n    bt_mlb      4     8      -     bt_drv      bt_ld       gnd         gnd
     n    bt_mf       10    1      -     vin         bt_drv      vt          gnd
     row
-    n    bt_ms1      2     10     -     vt          nbd         gnd         gnd
-    n    bt_ms2      2     10     -     vt          nbd         gnd         gnd
-    n    bt_ms3      2     10     -     vt          nbd         gnd         gnd
-    n    bt_ms4      2     10     -     vt          nbd         gnd         gnd
+    n    bt_ms1      2     10     -     vt          bt_nb       gnd         gnd
+    n    bt_ms2      2     10     -     vt          bt_nb       gnd         gnd
+    n    bt_ms3      2     10     -     vt          bt_nb       gnd         gnd
+    n    bt_ms4      2     10     -     vt          bt_nb       gnd         gnd
+    n    bt_mbd      2     10     -     bt_nb       bt_nb       gnd         gnd
     n    bt_mso      1     0.5    -     bt_drv      enn         gnd         gnd
     n    mra         1     0.5    -     rk          enp         rs          gnd
     n    mrb         1     0.5    -     rs          rdyb        rn          gnd

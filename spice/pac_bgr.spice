@@ -191,9 +191,9 @@ xmsp  out   enn    gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29
 * unity-gain buffer with a source-follower output
 *==============================================================================
 * SINK switching on pulls the sink amplifier's input down, and the follower
-* returns that charge at once. Upward kicks, when the amplifier turns on, go
-* out through the 0.5 uA sink, which has the delay to do it.
-.subckt pac_bgr_follower vin gnd vb nb enn inp out fb_in
+* returns that charge at once. It sinks only 0.5 uA, so pac_sink keeps the
+* charge of its amplifier's turn-on behind a filter of its own.
+.subckt pac_bgr_follower vin gnd vb enn inp out fb_in
 
 xmt1  tail  vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10   ad=0.29  as=0.29  pd=2.58   ps=2.58
 xmt2  tail  vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10   ad=0.29  as=0.29  pd=2.58   ps=2.58
@@ -204,8 +204,14 @@ xmlb  drv   ld     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=8    ad=1.1
 * kept small, since the tail slews it up to the follower gate at start-up
 xcc   drv   gnd    sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 
-* follower and sink, four IB units
+* follower and sink, four units of an IB copy
+* The sink has a diode of its own rather than the IB mirror's gate. The ib pin
+* steps by about 2.7 V when pac_sink enables, which lifted that gate by 80 mV
+* through the IB outputs, doubled the sink and moved VT by 4%.
 xmf   vin   drv    out   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=10  l=1    ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmb1  nb    vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10   ad=0.29  as=0.29  pd=2.58   ps=2.58  $ core mirror units
+xmb2  nb    vb     vin   vin   sky130_fd_pr__pfet_g5v0d10v5  w=1   l=10   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmbd  nb    nb     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=10   ad=0.58  as=0.58  pd=4.58   ps=4.58  $ as the IB diode, 0.12 uA
 xms1  out   nb     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=10   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xms2  out   nb     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=10   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xms3  out   nb     gnd   gnd   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=10   ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -278,7 +284,7 @@ xmo4  ib   nbd  gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=10  ad=0.58  as=0
 * the core mirror gate, because a separate rail fed from IB comes up too late
 * at slow_cold for VREF to settle by 20 us.
 xbr   vin  gnd  vg  enn  vref_core  vref  vref_in  pac_bgr_buf
-xbt   vin  gnd  vg  nbd  enn  vt_core  vt  vt_in  pac_bgr_follower
+xbt   vin  gnd  vg  enn  vt_core  vt  vt_in  pac_bgr_follower
 
 *------------------------------------------------------------------------------
 * start-up

@@ -40,7 +40,17 @@ xmat    tail   pt     vin    vin    sky130_fd_pr__pfet_g5v0d10v5  w=20    l=1   
 * The pair's wells sit on VIN. With the wells on the tail, the tail's step
 * at AMP_EN reached VT through the gate and lifted it by 35% to 45%.
 xma1    f1     fb_amp tail   vin    sky130_fd_pr__pfet_g5v0d10v5  w=40    l=2    ad=11.6    as=11.6    pd=80.58   ps=80.58
-xma2    f2     vt     tail   vin    sky130_fd_pr__pfet_g5v0d10v5  w=40    l=2    ad=11.6    as=11.6    pd=80.58   ps=80.58
+xma2    f2     vtf    tail   vin    sky130_fd_pr__pfet_g5v0d10v5  w=40    l=2    ad=11.6    as=11.6    pd=80.58   ps=80.58
+
+* VT input filter
+* The filter keeps the pair's turn-on charge off the VT pin. xma2 gives up
+* about 50 fC as the tail charges and the pair comes into balance, more than
+* the VT follower's 0.5 uA sink removes in 100 ns. On 4 pF the gate rises by
+* 2%, and the charge leaves through 0.4 Mohm at under 30 nA.
+xrvt    vt     vtf    gnd  sky130_fd_pr__res_high_po_0p35  l=400  $ RC 1.6 us, gate within 0.5% by TRIP
+xcvt    vtf    gnd    sky130_fd_pr__cap_mim_m3_1  w=45 l=45  $ 4 pF
+
+* loads, second stage and compensation
 xma3d   f1     f1     gnd    gnd    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=4    ad=2.32    as=2.32    pd=16.58   ps=16.58
 xma3    n3     f1     gnd    gnd    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=4    ad=2.32    as=2.32    pd=16.58   ps=16.58
 xma4d   f2     f2     gnd    gnd    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=4    ad=2.32    as=2.32    pd=16.58   ps=16.58

@@ -32,7 +32,7 @@ are listed below.
 ```
 
 The drawn blocks are shown below (KLayout pictures of build/gds, made by `make layout-png`).
-pac_bgr is 668.5 um by 305.9 um (204,430 um2) and pac_integ 59,297 um2, the areas that signoff
+pac_bgr is 676.0 um by 306.8 um (207,391 um2) and pac_integ 59,297 um2, the areas that signoff
 reports for their drawn cells. Both are kit generator cells in rows, each terminal rising to a track
 of its net in the channel above its row. In pac_bgr each channel and the spines take VIN, the
 core's high-impedance nets, GND as their shield, the other analog nets, and last, past an empty

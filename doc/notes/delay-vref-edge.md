@@ -28,8 +28,8 @@ turning on. Its 200 um2 input device on VREF moves its channel charge into the p
 the buffer's NMOS output removes it. The window figure is set by the comparator turning off after
 TRIP, which pulls VREF down by about 0.2 V, while the buffer sources only its four mirror units
 and takes about 0.5 us to return. A buffer that sources on demand, or a comparator whose switching
-moves no net charge into VREF, is still to be made. The VT error that remains comes as the sink
-amplifier's tail charges through the pair's gate-source capacitance.
+moves no net charge into VREF, is still to be made. The VT row is met since the follower's sink
+has a diode of its own and pac_sink filters its VT input (Delay: VT at the VFLK edge).
 
 ## 4 Attempts on vref_edge
 
