@@ -102,9 +102,13 @@ xidle  vin 0 vghm_i vadd vt_i ib_i aen_i sinkl done_i pac_sink
 * At fast_hot the operating point search still fails with it.
 * The ready latch holds either state at DC, so its capacitor gets a hint of
 * the ready state too.
+* Since VT reaches the sink amplifier through its 4 pF filter, the search at
+* slow_hot fails without a hint of VT on both sides of the filter.
 .nodeset v(xba.vg)={vdd - 1.2} v(xbb.vg)={vdd - 1.2} v(xbc.vg)={vdd - 1.2}
 + v(xbi.vg)={vdd - 1.2}
 + v(xba.xbgr.tm)={vdd} v(xbb.xbgr.tm)={vdd} v(xbc.xbgr.tm)={vdd} v(xbi.xbgr.tm)={vdd}
++ v(vt_a)=0.6 v(vt_b)=0.6 v(vt_c)=0.6 v(vt_i)=0.6
++ v(xa.vtf)=0.6 v(xb.vtf)=0.6 v(xc.vtf)=0.6 v(xidle.xcore.vtf)=0.6
 
 .ac dec 40 1 10g
 

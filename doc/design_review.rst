@@ -118,3 +118,18 @@ as run here, its severity, the fix, and what covers it. The notes under doc/note
     is high met vbs_stress at every corner but, in its clean-clone run, pm_sink lost its operating
     point at slow_hot and vref_startup read 1.23% at slow_cold (sink-gd-node.md). Not kept; still
     open in signoff/pending.
+30. **The start-up figure at slow_cold hangs on the time step** (serious). vref_startup at
+    slow_cold reads 0.12% as signed off and 0.92% when an unconnected pulse source is added to the
+    deck (startup bench, schematic): ok falls back while the core's current sags after the mirror
+    gate kick, fires the kick again, and where its comparator turns over decides the figure.
+    Hysteresis on ok made it steady at 0.81% (0.93% with the pulse). Not fixed; the row is met as
+    signed off with no margin that can be relied on (bgr-extracted.md, section 5).
+31. **Path from the mirror gate to GND at RDY's edge** (serious with the extraction). xmgr (gate
+    rdyb) turns off while xmgq (gate rdy) turns on, and the extracted tt figure read 0.33% or
+    2.17% depending on the time step; without xmgq it read 0.35% and 0.34%. Not changed, because
+    xmgq holds kgs against drift; a break-before-make order is to be drawn. Covered by
+    vref_startup once pac_bgr's extraction is simulated (extracted_pac_bgr).
+32. **gd driver, attempts 2 and 3 of entry 29** (serious). The pair swapped: 6.77 V, gdm floats
+    whenever AMP_EN is low. Swapped with an NMOS making gdm an inverter output: vbs_stress met
+    (5.32 V at fast_hot) but function, hold_settle and undershoot missed. pm_sink's lost operating
+    point at slow_hot in those runs came with the VT filter; the deck's hints of VT restore it. Neither kept (sink-gd-node.md); vbs_stress stays in signoff/pending.

@@ -47,47 +47,49 @@ comparator's input pair ABBA rows with dummies, and the ratioed resistors equal 
 ## 2 Results
 
 The table below gives each row of the specification and the project's own rows as a `signoff run`
-of signoff/pacslew.toml printed them in spec/table.md, run in the work tree of commit 1110176, whose
-design is the one committed here. pac_integ ran from its extraction (capacitance only) and every
-other block, pac_bgr included, from its schematic; signoff's status column reads "on the
-schematic" for those rows. The figure is the worst over the corners the row names, followed by the
-least and greatest where the row covers several. A row that is missed stands in signoff/pending
-with its figure and reason. signoff/pac_bgr.toml and signoff/pac_integ.toml passed drc, lvs, pex,
-their own row and their planted layout fault in the clean-clone run of .ci/run on that commit.
-With pac_bgr extracted, an earlier run of the same configuration missed vref_startup at three
-corners (doc/notes/bgr-extracted.md).
+of signoff/pacslew.toml printed them in spec/table.md, run in the work tree of this commit's design
+before the pm_sink testbench got its hints of VT. In that run pm_sink found no operating point at
+slow_hot, so its row comes from `signoff sim` of pm_sink alone at the five corners with the hints.
+pac_integ ran from its extraction (capacitance only) and every other block, pac_bgr included, from
+its schematic; signoff's status column reads "on the schematic" for those rows. The figure is the
+worst over the corners the row names, followed by the least and greatest where the row covers
+several. A row that is missed stands in signoff/pending with its figure and reason. In the same
+run signoff/pac_bgr.toml and signoff/pac_integ.toml passed drc, lvs, pex, their own row and their
+planted layout fault. With pac_bgr extracted, the startup testbench misses vref_startup at two
+hot corners (doc/notes/bgr-extracted.md), and the signed-off vref_startup figure at slow_cold
+moves to 0.92% with the time step (same note, section 5).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| falling-edge delay, VFLK falling through 50% to VGH_M 0.1 V below VGH, untrimmed; reference and integrator extracted once drawn | at least 1.5, at most 2.5 | 1.7238 | us | fast_cold | 1.7238 | 2.2598 | met on the schematic |
-| falling-edge delay within 15% of 2.0 us | at least 1.7, at most 2.3 | 1.7238 | us | fast_cold | 1.7238 | 2.2598 | met on the schematic (stretch) |
-| relative standard deviation of the delay over fixed-seed mismatch samples | at most 0.03 | 0.01965 |  | tt, sigma/mean of 30 samples | 0.01965 | 0.01965 | met on the schematic |
-| VGH_M falling slope between 90% and 10% of the VGH-to-VADD swing, into 1 nF | at least 3.75, at most 6.25 | 5.6021 | V/us | fast_cold | 4.4927 | 5.6021 | met on the schematic |
-| VGH_M rise from VADD to VGH, 10% to 90%, into 1 nF | at most 200 | 96.32 | ns | slow_hot | 62.36 | 96.32 | met on the schematic |
-| enabled quiescent current from VIN, VADD and VGH together, VFLK static high and static low (the larger), from a transient | at most 8 | 5.9723 | uA | tt | 5.9723 | 5.9723 | met on the schematic |
-| current from VIN, VADD and VGH together with Enable low, from a transient | at most 1 | 0.10145 | uA | fast_hot | 0.10145 | 0.10145 | met on the schematic |
-| VREF error against its final value, 20 us after the start of a 10 us VIN ramp | at most 1 | 0.50023 | % | slow_cold | 0.022995 | 0.50023 | met on the schematic |
+| falling-edge delay, VFLK falling through 50% to VGH_M 0.1 V below VGH, untrimmed; reference and integrator extracted once drawn | at least 1.5, at most 2.5 | 1.7211 | us | fast_cold | 1.7211 | 2.2557 | met on the schematic |
+| falling-edge delay within 15% of 2.0 us | at least 1.7, at most 2.3 | 1.7211 | us | fast_cold | 1.7211 | 2.2557 | met on the schematic (stretch) |
+| relative standard deviation of the delay over fixed-seed mismatch samples | at most 0.03 | 0.018091 |  | tt, sigma/mean of 30 samples | 0.018091 | 0.018091 | met on the schematic |
+| VGH_M falling slope between 90% and 10% of the VGH-to-VADD swing, into 1 nF | at least 3.75, at most 6.25 | 5.6116 | V/us | fast_cold | 4.5057 | 5.6116 | met on the schematic |
+| VGH_M rise from VADD to VGH, 10% to 90%, into 1 nF | at most 200 | 96.33 | ns | slow_hot | 62.36 | 96.33 | met on the schematic |
+| enabled quiescent current from VIN, VADD and VGH together, VFLK static high and static low (the larger), from a transient | at most 8 | 6.2202 | uA | tt | 6.2202 | 6.2202 | met on the schematic |
+| current from VIN, VADD and VGH together with Enable low, from a transient | at most 1 | 0.10147 | uA | fast_hot | 0.10147 | 0.10147 | met on the schematic |
+| VREF error against its final value, 20 us after the start of a 10 us VIN ramp | at most 1 | 0.1256 | % | fast_hot | 0.043943 | 0.1256 | met on the schematic |
 | the bandgap starts (VREF within 1% of final) after a VIN ramp of tramp seconds, with Enable high throughout (from_en = 0) or raised after the ramp (from_en = 1) | at least 1 | 1 |  | tt from_en=0 tramp=1e-06 | 1 | 1 | met on the schematic |
-| phase margin of the discharge sink's loop with the 1 nF load on VGH_M | at least 45 | 65.74 | deg | fast_hot | 65.74 | 71.204 | met on the schematic |
-| phase margin of the bandgap's amplifier loop | at least 45 | 56.436 | deg | fast_cold | 56.436 | 66.317 | met |
+| phase margin of the discharge sink's loop with the 1 nF load on VGH_M | at least 45 | 72.221 | deg | fast_cold | 72.221 | 76.487 | met on the schematic |
+| phase margin of the bandgap's amplifier loop | at least 45 | 56.165 | deg | fast_cold | 56.165 | 71.827 | met |
 | the whole circuit, all blocks as transistors, through the sequence of Enable and VFLK: 1 where every output level and edge is right | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | the same sequence at every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| largest gate voltage over the sequence, of every MOS, against the nearer of its source and drain | at most 5.5 | 5.3687 | V | fast_hot | 4.6915 | 5.3687 | met on the schematic |
+| largest gate voltage over the sequence, of every MOS, against the nearer of its source and drain | at most 5.5 | 5.3054 | V | fast_hot | 4.7613 | 5.3054 | met on the schematic |
 | the real-number model's delay against the transistors' at the same corner, its parameters from block runs at that corner | at most 5 |  | % |  |  |  | not measured |
-| smallest gate drive of M_P (VGH - GP) at the bench's VGH levels | at least 4.5 | 4.3056 | V | slow_hot | 4.3056 | 4.6523 | missed on the schematic |
-| largest \|Vds\| of every MOS over the sequence | at most 10.5 | 10.453 | V | fast_cold | 8.6878 | 10.453 | met on the schematic |
-| largest \|Vbs\| of every MOS over the sequence | at most 5.5 | 6.6362 | V | fast_hot | 4.7602 | 6.6362 | missed on the schematic |
+| smallest gate drive of M_P (VGH - GP) at the bench's VGH levels | at least 4.5 | 4.313 | V | slow_hot | 4.313 | 4.6535 | missed on the schematic |
+| largest \|Vds\| of every MOS over the sequence | at most 10.5 | 10.445 | V | fast_cold | 8.6879 | 10.445 | met on the schematic |
+| largest \|Vbs\| of every MOS over the sequence | at most 5.5 | 6.5963 | V | fast_hot | 4.7655 | 6.5963 | missed on the schematic |
 | VGHM below VADD while the sink or the hold switch acts | at most 0.1 | 0 | V | tt | 0 | 0 | met on the schematic |
-| phase margin of the I_REF1 V-to-I loop | at least 45 | 86.371 | deg | fast_cold | 86.371 | 90.648 | met on the schematic |
-| phase margin of the IBH V-to-I loop | at least 45 | 88.221 | deg | fast_hot | 88.221 | 88.938 | met on the schematic |
-| phase margin of the VREF buffer | at least 45 | 72.691 | deg | fast_hot | 72.691 | 83.406 | met on the schematic |
-| phase margin of the VT buffer | at least 45 | 67.139 | deg | fast_hot | 67.139 | 72.332 | met on the schematic |
-| longest time from HOLD rising to VGHM within 20 mV of VADD; a hold that never settles counts as 1 ms | at most 300 | 159.6 | ns | fast_hot | 92.34 | 159.6 | met on the schematic |
+| phase margin of the I_REF1 V-to-I loop | at least 45 | 85.545 | deg | fast_hot | 85.545 | 95.953 | met on the schematic |
+| phase margin of the IBH V-to-I loop | at least 45 | 88.207 | deg | fast_hot | 88.207 | 88.938 | met on the schematic |
+| phase margin of the VREF buffer | at least 45 | 72.739 | deg | fast_hot | 72.739 | 83.406 | met on the schematic |
+| phase margin of the VT buffer | at least 45 | 67.872 | deg | fast_hot | 67.872 | 72.97 | met on the schematic |
+| longest time from HOLD rising to VGHM within 20 mV of VADD; a hold that never settles counts as 1 ms | at most 300 | 163.74 | ns | fast_hot | 91.149 | 163.74 | met on the schematic |
 | ramp's linear part extrapolated back to RUN's edge, in % of VREF; a late start counts as a step down | at least -1, at most 1 | 0.49706 | % | fast_cold | -0.34384 | 0.49706 | met on the schematic |
-| delay after a 40 ns VFLK-high pulse placed 10 ns after TRIP | at least 1.5, at most 2.5 | 1.7194 | us | fast_cold | 1.7194 | 2.257 | met on the schematic |
+| delay after a 40 ns VFLK-high pulse placed 10 ns after TRIP | at least 1.5, at most 2.5 | 1.7173 | us | fast_cold | 1.7173 | 2.2569 | met on the schematic |
 | the bandgap starts in every mismatch sample after a 10 us VIN ramp with Enable high | at least 1 | 1 |  | slow_cold from_en=0 tramp=1e-05 sample 1 | 1 | 1 | met on the schematic |
-| largest VREF error in the 100 ns after VFLK falls, against its level before the edge | at most 1 | 13.395 | % | fast_hot | 7.3985 | 13.395 | missed on the schematic |
-| largest VT error in the 100 ns after VFLK falls, against its level before the edge | at most 1 | 6.1435 | % | fast_hot | 5.0739 | 6.1435 | missed on the schematic |
+| largest VREF error in the 100 ns after VFLK falls, against its level before the edge | at most 1 | 13.389 | % | fast_hot | 7.4008 | 13.389 | missed on the schematic |
+| largest VT error in the 100 ns after VFLK falls, against its level before the edge | at most 1 | 0.33646 | % | fast_hot | 0.037892 | 0.33646 | met on the schematic |
 | VREF from 130 us to 150 us in the bgr bench, well after RDY, with the neighbours in the state a delay starts in | at least 0.55, at most 0.65 | 0.58846 | V | fast_hot | 0.58846 | 0.59679 | met on the schematic |
 
 ## 3 Crossings

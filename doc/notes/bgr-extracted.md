@@ -70,11 +70,73 @@ slow corners). At slow_cold the amplifier kick ends only at 15 us, the core then
 
 None of the three meets the row at every corner, so signoff/pacslew.toml still simulates pac_bgr
 from its schematic, and the item stands in signoff/pending as extracted_pac_bgr. The kick sizes of
-attempts 2 and 3 are not kept. The remaining time is the core settling from the kick's overshoot
-with the extraction's capacitance on amp, cz and vg (about 0.1 pF, 0.2 pF and 0.6 pF); what is
-still to be tried is a kick that ends on the core's own current rather than on aok's threshold.
+attempts 2 and 3 are not kept.
 
-## 5 Loop decks
+The runs below looked for the cause. Each took the startup testbench's extracted netlist at the
+five corners and typed the change into it (no new layout), next to the same change on the
+schematic, with the sign-off settings.
+
+- Removing groups of extracted capacitances moved the slow_cold figure anywhere from 0.36% to
+  7.2%, with no group alone responsible. Moving the couplings of A and B to other nets onto GND
+  made tt worse (0.86%).
+- The extraction's capacitances on vg, amp, cz, A, B and vref_core, added to GND in a copy of the
+  pm_bgr deck, lower the core loop's margin at slow_cold from 58.6 deg at 189 kHz to 49.4 deg at
+  130 kHz. vg's 0.67 pF (0.43 pF of it to VIN) costs 4 deg of that. The pm_bgr row itself is
+  measured on the schematic.
+- aok ends the amplifier kick on a current comparator of about 20 nA against 40 fF. Its node needs
+  about 1 us to swing, so the kick ends with amp at or above its final level at every corner
+  (0.978 V against 0.971 V at slow_cold, schematic), not at the 50% the sizes aim for.
+- After the kicks, the core settles as a loop of 130 kHz to 190 kHz, and from 50% of its current
+  it needs about 5 us. With the extraction the core rings at about 8 us a period at slow_cold, so
+  the value at 20 us depends on where the kicks happen to end.
+
+The attempts that followed, with the vref_startup figure over the five corners:
+
+| attempt | change | schematic | extraction |
+|---|---|---|---|
+| 4 | aok from three gain-stage copies (ends near 50%), kick 12 um | 0.07 to 0.35% | 3.67% slow_cold, 2.86% slow_hot |
+| 5 | an NMOS follower holding cz above a replica level during the kick | 0.04 to 0.24% | 31.6% slow_cold (amp overshoots to 1.10 V) |
+| 6 | a landing diode on cz with a kick of twenty 1 um units | RDY never rises: aok settles mid-rail, regulating cz at its threshold | as schematic |
+| 7 | mirror diode and gain stage doubled (margin 54.3 deg at slow_cold with the extraction's capacitances) | 0.01 to 0.72% | 0.01 to 0.83% |
+
+Attempts 4 to 6 were run before the VT follower change of delay-vt-edge.md, attempt 7 after it.
+That change alone moved the extracted figures to 0.34% (tt), 0.40% (fast_cold), 0.83%
+(slow_cold), 1.58% (fast_hot) and 1.88% (slow_hot), and the schematic ones to 0.04% to 0.13%.
+Attempt 7 met the row in both views, but with the kick device 4.5 um or 9 um instead of 6 um
+it read 9.0% (tt) and 4.3% (slow_cold) extracted, and 1.2% to 1.4% at slow_cold on the schematic.
+A design whose figure swings that far for a 25% change in one start-up device is not kept. The
+start-up needs kicks whose end does not hang on a slow comparator, or a core loop fast enough to
+forget where they ended, before pac_bgr's extraction can stand in for its schematic.
+
+## 5 Start-up figure at slow_cold hangs on the time step
+
+The startup testbench at slow_cold (schematic, after the VT follower change) was rerun with an
+RC and a pulse source added to the deck and connected to nothing else, so that only the
+simulator's time steps changed.
+
+| deck | tt | slow_hot | slow_cold |
+|---|---|---|---|
+| as signed off                         | 0.045% | 0.044% | 0.121% |
+| pulse at 1 us into 1 kohm and 1 pF    | 0.125% | 0.025% | 0.095% |
+| pulse at 2.3 us                       | 0.129% | 0.101% | 0.919% |
+
+The two slow_cold runs agree until 11.7 us. In the one with the pulse at 2.3 us, ok falls back
+at 13 us, while the core's current sags after the mirror gate kick, and the kick fires again.
+The figure at 20 us is therefore decided by where ok's and aok's comparators happen to turn over,
+and the signed-off 0.12% stands beside outcomes near 0.9% of the same circuit. One more mirror
+unit switched onto ok's detector once ok is high (hysteresis) made the slow_cold figure steady
+but high: 0.81%, and 0.93% with the pulse (schematic).
+
+With the extraction the same test moved tt from 0.33% to 2.17%. There the runs agree until RDY.
+At RDY's edge xmgr (gate rdyb) turns off while xmgq (gate rdy) turns on, and for that moment the
+mirror gate has a path to GND through kgs. With xmgq removed from the extracted netlist, tt read
+0.35% and 0.34% with and without the pulse. xmgq holds kgs against the drift that
+bgr-kick-node-drift.md describes, so it stays until a break-before-make order is drawn.
+
+Neither change is kept. The start-up needs its comparators to decide once, and its ready edge
+to switch without a path from vg, before its figures at slow_cold mean more than one outcome.
+
+## 6 Loop decks
 
 The loop decks cut pac_bgr_main's loops at nets that the flat extraction does not bring out, so
 pm_bgr, pm_iref1, pm_ibh, pm_vref_buf and pm_vt_buf include pac_bgr's schematic and place
@@ -84,7 +146,7 @@ ready capacitor. Holding the detectors at RDY made the ready latch hold either s
 the schematic decks then failed their operating point search at slow_hot too until the ready
 capacitor got a hint of the ready state.
 
-## 6 Seen, not a row
+## 7 Seen, not a row
 
 In the bgr_start testbench at slow_hot with a 1 ms VIN ramp (extracted), RDY rose at VIN = 1.5 V,
 while VREF was 0.19 V; VREF reached its final level 10 us later at VIN = 1.56 V. The ok detector's

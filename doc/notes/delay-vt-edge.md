@@ -88,3 +88,8 @@ by 0.5 uA over the 29 us to 34 us window in both runs. In the sink testbench the
 feedback node overshoots VT by 10.4 mV at tt and 22.1 mV at fast_hot after AMP_EN, against
 36.1 mV and 34.6 mV before. The function testbench at tt (signoff sim, schematic) met the function,
 gate_stress, gp_drive, vds_stress, vbs_stress, undershoot and hold_settle rows.
+
+With the filter in place the pm_sink testbench found no operating point at slow_hot (whole
+signoff run), because each sink copy now reaches VT through 4 pF. The deck's hints now include VT
+and the filter node, and pm_sink reads 72.2 deg (fast_cold) to 76.5 deg (slow_hot) at the five
+corners (signoff sim, schematic).
