@@ -133,3 +133,6 @@ as run here, its severity, the fix, and what covers it. The notes under doc/note
     whenever AMP_EN is low. Swapped with an NMOS making gdm an inverter output: vbs_stress met
     (5.32 V at fast_hot) but function, hold_settle and undershoot missed. pm_sink's lost operating
     point at slow_hot in those runs came with the VT filter; the deck's hints of VT restore it. Neither kept (sink-gd-node.md); vbs_stress stays in signoff/pending.
+33. **Delay at the passive crossings** (serious). 2.618 us at ff with high R and C: R_T's 0.5 um
+    width follows the transistor corner. A 2 um thick-oxide R_T met it but moved the extracted
+    start-up; not kept (delay_crossings in signoff/pending).

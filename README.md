@@ -100,6 +100,12 @@ transistors, and the widest and narrowest output swings at both process ends). I
 CI. doc/crossings.rst gives the table of the last run, and the rows it misses stand in
 signoff/pending.
 
+The whole circuit's delay and slope are held at six crossings of the passives against the
+transistors (ff with high R and C, ss with low, each at 27 C, -40 C and 105 C) by
+signoff/delay_crossings.toml, which CI runs. The slope is met there (4.50 V/us to 5.61 V/us). The
+delay is not (1.496 us at ss_low_rc to 2.618 us at ff_high_rc), because R_T's width follows the
+transistor corner, and stands in signoff/pending.
+
 ## 4 Use
 
 `make` runs the whole circuit at the typical corner and prints its figures. `make test` runs the
