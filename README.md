@@ -11,8 +11,8 @@ Enable low holds VGH_M at 0 V.
 Each block is a hand-written SPICE subcircuit under spice/. The reference and the integrator are
 also drawn in Magic from the kit's generators (layout/). The whole circuit is simulated with the
 integrator's extracted netlist and the reference's schematic: with the reference extracted, the
-vref_startup row is still missed at three corners (signoff/pending, extracted_pac_bgr). The blocks
-are listed below.
+vref_startup row fails at slow_cold, slow_hot and fast_hot (signoff/pending, extracted_pac_bgr).
+The blocks are listed below.
 
 | block | file | contents | view in the whole circuit |
 |---|---|---|---|
@@ -46,18 +46,22 @@ comparator's input pair ABBA rows with dummies, and the ratioed resistors equal 
 
 ## 2 Results
 
-The table below gives each row of the specification and the project's own rows as a `signoff run`
-of signoff/pacslew.toml printed them in spec/table.md, run in the work tree of this commit's design
+The table below gives each row of the specification and the project's own rows as a `signoff run` of
+signoff/pacslew.toml printed them in spec/table.md, run in the work tree of this commit's design
 before the pm_sink testbench got its hints of VT. In that run pm_sink found no operating point at
 slow_hot, so its row comes from `signoff sim` of pm_sink alone at the five corners with the hints.
 pac_integ ran from its extraction (capacitance only) and every other block, pac_bgr included, from
 its schematic; signoff's status column reads "on the schematic" for those rows. The figure is the
 worst over the corners the row names, followed by the least and greatest where the row covers
-several. A row that is missed stands in signoff/pending with its figure and reason. In the same
-run signoff/pac_bgr.toml and signoff/pac_integ.toml passed drc, lvs, pex, their own row and their
-planted layout fault. With pac_bgr extracted, the startup testbench misses vref_startup at two
-hot corners (doc/notes/bgr-extracted.md), and the signed-off vref_startup figure at slow_cold
-moves to 0.92% with the time step (same note, section 5).
+several. A row that is missed stands in signoff/pending with its figure and reason. In the same run
+signoff/pac_bgr.toml and signoff/pac_integ.toml passed drc, lvs, pex, their own row and their
+planted layout fault. With pac_bgr extracted, the vref_startup row fails at slow_cold, slow_hot and
+fast_hot (startup testbench: 1.88% at slow_hot, 1.58% at fast_hot). At slow_cold the testbench's
+single figure, 0.83%, is one outcome of several: the same deck reads 0.77% to 1.33% when only its
+largest time step or an unconnected source changes (note Delay: R_T's width at the passive
+crossings, section 4). On the schematic the signed-off vref_startup figure at slow_cold likewise
+moves to 0.92% with the time step (pac_bgr: start-up and quiescent current after extraction, section
+5).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -113,6 +117,10 @@ measurement tests, draws the two blocks, writes the stress lines into build/, th
 `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs `.ci/run`,
 which calls `make test`. `make layout` draws pac_bgr and pac_integ into build/gds, and
 `make layout-png` redraws their pictures.
+
+The delay row holds from 23 us after Enable rises with the supplies up, when the delay
+testbench's VFLK falls, and an earlier fall that comes before RDY is held until RDY and fails the
+delay row.
 
 The project needs the sign-off command `signoff`, ngspice, Tcl, Magic and netgen, the SKY130 kit
 under $PDK_ROOT, and for the layout pictures KLayout's Python module ($PYTHON_EXE), because
